@@ -1,0 +1,1 @@
+"""lna122 model and extraction code: rfx (RF extraction), spicerun (ngspice runner)."""

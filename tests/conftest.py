@@ -1,0 +1,31 @@
+"""Shared set-up of the lna122 tests: the tree's root on the import path, and ngspice."""
+
+import shutil
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(ROOT))
+
+
+@pytest.fixture
+def ngspice():
+    """Fail (never skip) when ngspice is not on the PATH."""
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on the PATH: the tests that simulate cannot run")
+    return "ngspice"
+
+
+@pytest.fixture
+def simulate(ngspice, tmp_path):
+    """Run a deck of tests/cases in a fresh folder; return (folder, figures)."""
+    from model import spicerun
+
+    def run(name, expect=()):
+        log, figures = spicerun.run(CASES / name, tmp_path, expect=expect)
+        return tmp_path, figures
+
+    return run
