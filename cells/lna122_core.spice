@@ -12,8 +12,8 @@ Xs1 b1 c2 e1 vcas1 gnd lna122_stage
 * stage 2: gain stage, about 7.5 mA at code 0 down to x0.5 at code 7 (the trim window)
 Xs3 b3 c4 e3 vcas2 gnd lna122_stage
 * mirrors: iptat_k feeds the mirror diode and its DAC units; lrb must equal R_b's length (R_m = 4 R_b)
-Xm1 iptat1 trim2 trim1 trim0 gnd lna122_bias wu=1e-6 lu=LU1 lrb=2.6e-6
-Xm3 iptat2 trim2 trim1 trim0 gnd lna122_bias wu=2e-6 lu=LU2 lrb=2.6e-6
+Xm1 iptat1 trim2 trim1 trim0 gnd lna122_bias wu=1e-6 lu=15e-6 lrb=2.6e-6
+Xm3 iptat2 trim2 trim1 trim0 gnd lna122_bias wu=2e-6 lu=4.8e-6 lrb=2.6e-6
 * R_b: rppd 4 x 2.6 um, about 190 ohm: decouples the mirror from the feed short (the published design's
 * R1, R2), with I_B*R_b cancelled by R_m in the mirror (R3)
 XRb1 iptat1 f1 gnd rppd w=4e-6 l=2.6e-6 b=0

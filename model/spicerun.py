@@ -4,7 +4,10 @@ A command bench writes its decks, runs each through run(), and prints only its o
 as `name = number`. Any sign that a simulation did not do what was asked raises
 SpiceRunError, so that the command exits non-zero:
   - ngspice cannot be started, or exits non-zero, or exceeds the caller's timeout;
-  - an error line ('Error', 'ERROR', 'fatal', 'aborted', 'Timestep too small', 'singular');
+  - an error line ('Error', 'ERROR', 'fatal', 'aborted', 'Timestep too small', a gmin or source
+    stepping that failed); a 'Warning: singular matrix' that gmin stepping then resolves is not one
+    (ngspice prints it on the way to a converged operating point; an op that does not converge ends
+    in a failed stepping or a 'Transient op' line, both caught);
   - a failed measure ('failed' in a meas result line);
   - a 'Transient op' line (a failed operating point that ngspice replaced by a transient one);
   - a figure line `name = value` whose value is not a finite number;
@@ -20,7 +23,7 @@ NGSPICE = "ngspice"
 
 # ngspice's ways of saying that a run went wrong (case-insensitive, anywhere in a line)
 _ERROR = re.compile(
-    r"^\s*error\b|\berror:|\bfatal\b|\baborted\b|timestep too small|singular matrix"
+    r"^\s*error\b|\berror:|\bfatal\b|\baborted\b|timestep too small|stepping failed|gmin stepping failed|source stepping failed"
     r"|\bfailed!|=\s*failed\b|transient op",
     re.IGNORECASE)
 # a figure: a plain name, '=', a value, and perhaps the at=/from=/to= that .meas adds
