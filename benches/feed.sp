@@ -14,7 +14,7 @@ Bp1 vcc vref I = 1.300m*(temper+273.15)/300.15
 Xm vref trim2 trim1 trim0 0 lna122_bias wu=1e-6 lu=15e-6 lrb=2.6e-6
 XRb vref f 0 rppd w=4e-6 l=2.6e-6 b=0
 XCf f 0 0 cap_rfcmim w=10e-6 l=10e-6
-XTf f bf lna122_tline z0=78 deg=55
+XTf f bf lna122_tline z0=88 deg=62
 * the feed is cut from the base by a 1 H choke for the AC probes, and still carries the base's DC
 Lcut bf b 1
 Xs b c 0 vcas 0 lna122_stage

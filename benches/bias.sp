@@ -1,0 +1,44 @@
+* bias: headroom of Q1-Q4 and stage currents at {code} (R6, R1, R3). vce of the CEs is the CE-CB node
+* less the emitter; vce of the CBs is the output less that node; vcb is collector less base for each.
+.param code={code}
+.include benches/lna122_fixture.spice
+Vp1 rfin 0 0
+Rl rfout 0 50
+.control
+op
+let x1 = v(xdut.xcore.xs1.x)
+let x3 = v(xdut.xcore.xs3.x)
+let vce1 = x1 - v(xdut.e1)
+let vce2 = v(xdut.c2) - x1
+let vce3 = x3 - v(xdut.e3)
+let vce4 = v(xdut.c4) - x3
+let vcb1 = x1 - v(xdut.b1)
+let vcb2 = v(xdut.c2) - v(xdut.xcore.xs1.xcb.bcb)
+let vcb3 = x3 - v(xdut.b3)
+let vcb4 = v(xdut.c4) - v(xdut.xcore.xs3.xcb.bcb)
+let vce_max = vecmax(vce1)
+if vce2 > vce_max
+  let vce_max = vce2
+end
+if vce3 > vce_max
+  let vce_max = vce3
+end
+if vce4 > vce_max
+  let vce_max = vce4
+end
+let vcb_min = vcb1
+if vcb2 < vcb_min
+  let vcb_min = vcb2
+end
+if vcb3 < vcb_min
+  let vcb_min = vcb3
+end
+if vcb4 < vcb_min
+  let vcb_min = vcb4
+end
+let icc = -i(Vcc)*1000
+echo "vce_max = $&vce_max"
+echo "vcb_min = $&vcb_min"
+echo "icc_ma = $&icc"
+.endc
+.end

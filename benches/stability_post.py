@@ -1,0 +1,16 @@
+"""stability post: mu_min over 1-300 GHz (Edwards-Sinsky, the least of mu and mu') from the deck's sp.txt."""
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from model import rfx  # noqa: E402
+
+try:
+    net = rfx.read_sp(Path(os.environ["SIGNOFF_DIR"]) / "sp.txt")
+    value, freq = rfx.mu_min(net)
+except (KeyError, rfx.ExtractionError) as exc:
+    print(f"stability post: {exc}", file=sys.stderr)
+    sys.exit(1)
+print(f"mu_min = {value:.6g}")
+print(f"mu_min_at_ghz = {freq / 1e9:.6g}")
