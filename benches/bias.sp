@@ -1,5 +1,7 @@
-* bias: headroom of Q1-Q4 and stage currents at {code} (R6, R1, R3). vce of the CEs is the CE-CB node
-* less the emitter; vce of the CBs is the output less that node; vcb is collector less base for each.
+lna122 bias bench
+*---------------------------------------------------------------
+* bias.sp               headroom of Q1-Q4 at one code
+*---------------------------------------------------------------
 .param code={code}
 .include benches/lna122_fixture.spice
 Vp1 rfin 0 0

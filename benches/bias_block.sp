@@ -1,10 +1,9 @@
-lna122 bias block: mirror and trim DAC of both stages, and the cascode-base network
-* Each stage: the PTAT reference (a B source of temper, from vcc), lna122_bias, R_b and a stand-in CE
-* (npn13G2 Nx=4, emitter to gnd) with its collector held at 1.1 V, the VCE the stage gives it.
-* The feed line is a DC short and is left out. R_b is rppd w=4u l=2.6u (about 186 ohm), the value
-* lna122_bias's R_m is sized against (lrb). signoff supplies the models, .temp, vdd and vdig.
-* Prints, for each code 0..7: both CE collector currents, the DAC current, the mirror ratio error against
-* the architecture's bias-path equation; then the iptat currents, vcas1, vcas2 and the network's current.
+lna122 bias block bench
+*---------------------------------------------------------------
+* bias_block.sp         mirrors, DAC and cascode-base network
+*---------------------------------------------------------------
+.include cells/lna122_bias.spice
+.include cells/lna122_casbias.spice
 .param code=0
 * I0 of each PTAT reference: the current at 300.15 K (27 C), set for 5.5 mA and 7.5 mA at code 0.
 .param i01=1.30e-3 i02=1.775e-3

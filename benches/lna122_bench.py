@@ -1,15 +1,7 @@
-"""Shared parts of the LNA's command benches (trim, mixer): the deck around the chip and the code pick.
-
-A command bench runs once per corner and sample. It builds one ngspice deck from signoff's header
-($SIGNOFF_HEADER: models, .temp, vdd, vdig, seed) and cells ($SIGNOFF_NETLIST: the core, schematic or
-extracted), the levels above the core (cells/lna122.spice less its core include) and the fixture, and
-runs it through model.spicerun, which fails on any ngspice error, failed measure or 'Transient op'.
-
-The trim is picked in the same ngspice run as the measurement, so a mismatch sample keeps its draw
-(alterparam and reset keep it): at 27 C and 2.5 V, S21 at 122 GHz for each of the eight codes, the code
-nearest the target G_t; then the row's temperature and supply are set back and the part is measured.
-Until the model lands (issue 3) this search over the eight codes stands in for the model's procedure.
-"""
+#---------------------------------------------------------------
+# lna122_bench.py       the chip deck and code pick of command benches
+#---------------------------------------------------------------
+"""Shared parts of the command benches: the deck around the chip and the code pick."""
 import os
 import re
 import sys
@@ -19,8 +11,8 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from model import rfx, spicerun  # noqa: E402
 
-# G_t: target S21 at 122 GHz, 27 C, 2.5 V. Provisional: the centre of the tt window over the eight codes
-# (16.0 to 19.4 dB in the trim bench at tt, 27 C); the window over every corner is the next issue's.
+# G_t is S21 at tt, 27 C, code 0, the top of the tt window (17.2 to 18.5 dB), so the search clamps
+# there. It is provisional until the trim covers every corner.
 G_TARGET_DB = 18.5
 TRIM_TEMP = 27.0
 TRIM_VDD = 2.5
@@ -91,10 +83,13 @@ def pick_code_control():
     return "\n".join(lines)
 
 
-def measure_setup(env):
-    """Control lines that put the row's temperature and supply back, at the picked code."""
-    return "\n".join([f"alterparam vdd={float(env['SIGNOFF_VDD'])}", "alterparam code = $bestcode", "reset",
-                      f"option temp={float(env['SIGNOFF_TEMP'])}"])
+def measure_setup(env, params=()):
+    """Control lines that put the row's temperature and supply back, at the picked code.
+
+    params: more (name, value) pairs to set for the measurement, such as the mixer bench's load."""
+    lines = [f"alterparam vdd={float(env['SIGNOFF_VDD'])}", "alterparam code = $bestcode"]
+    lines += [f"alterparam {name}={value}" for name, value in params]
+    return "\n".join(lines + ["reset", f"option temp={float(env['SIGNOFF_TEMP'])}"])
 
 
 def pick_figures(figures):

@@ -1,5 +1,7 @@
-* power: supply power from a transient's settled current at {code}; the PTAT references are drawn from
-* vcc in the fixture, so they are counted. The transient starts from the operating point; the mean over 1.5-2 us is taken.
+lna122 power bench
+*---------------------------------------------------------------
+* power.sp              supply power from a settled transient
+*---------------------------------------------------------------
 .param code={code}
 .include benches/lna122_fixture.spice
 Vp1 rfin 0 0

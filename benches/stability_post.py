@@ -1,4 +1,7 @@
-"""stability post: mu_min over 1-300 GHz (Edwards-Sinsky, the least of mu and mu') from the deck's sp.txt."""
+#---------------------------------------------------------------
+# stability_post.py     least mu over 1-300 GHz
+#---------------------------------------------------------------
+"""Least Edwards-Sinsky mu over the stability deck's sweep."""
 import os
 import sys
 from pathlib import Path

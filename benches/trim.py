@@ -1,11 +1,10 @@
-"""trim: the LNA after its production trim, at one corner and sample (architecture, "Trim").
+#---------------------------------------------------------------
+# trim.py               the LNA after its production trim
+#---------------------------------------------------------------
+"""The LNA after its production trim, at one corner and sample.
 
-Picks the code at 27 C and 2.5 V (a search over the eight codes stands in for the model's procedure
-until the model lands, and says so in `trim_by_search = 1`), then at the row's temperature and supply
-prints code, residual_db, clamped, gain27_db (S21 at the reset code 3, 27 C, 2.5 V), s21_db at 122 GHz,
-s11_db worst over 122-123 GHz and nf_db with the 50 ohm source at 290 K (ports noiseless in .noise).
-Exits non-zero on any ngspice error, failed or missing measure, or 'Transient op' line.
-"""
+A search over the eight codes at 27 C and 2.5 V stands in for the model's table until the model
+exists, and the bench says so with trim_by_search = 1."""
 import sys
 from pathlib import Path
 

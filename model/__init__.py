@@ -1,1 +1,4 @@
-"""lna122 model and extraction code: rfx (RF extraction), spicerun (ngspice runner)."""
+#---------------------------------------------------------------
+# __init__.py           lna122 model and extraction package
+#---------------------------------------------------------------
+"""lna122 model and extraction code."""

@@ -1,9 +1,7 @@
-"""RF extraction shared by the lna122 benches.
-
-S-parameters from ngspice's `sp` analysis, gain and match, the Edwards-Sinsky stability
-factor mu, the noise figure from `.noise`, the worst corner of a figure, and the closed-form
-Q 15 line against which the lumped ladder (cells/lna122_tline.spice) is held.
-"""
+#---------------------------------------------------------------
+# rfx.py                S-parameters, mu and noise figure
+#---------------------------------------------------------------
+"""RF extraction shared by the benches and the model."""
 
 import math
 

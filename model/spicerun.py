@@ -1,18 +1,7 @@
-"""Run one ngspice deck in batch mode and collect its figures, failing loudly.
-
-A command bench writes its decks, runs each through run(), and prints only its own figures
-as `name = number`. Any sign that a simulation did not do what was asked raises
-SpiceRunError, so that the command exits non-zero:
-  - ngspice cannot be started, or exits non-zero, or exceeds the caller's timeout;
-  - an error line ('Error', 'ERROR', 'fatal', 'aborted', 'Timestep too small', a gmin or source
-    stepping that failed); a 'Warning: singular matrix' that gmin stepping then resolves is not one
-    (ngspice prints it on the way to a converged operating point; an op that does not converge ends
-    in a failed stepping or a 'Transient op' line, both caught);
-  - a failed measure ('failed' in a meas result line);
-  - a 'Transient op' line (a failed operating point that ngspice replaced by a transient one);
-  - a figure line `name = value` whose value is not a finite number;
-  - an expected figure that was not printed.
-"""
+#---------------------------------------------------------------
+# spicerun.py           ngspice batch runner that fails loudly
+#---------------------------------------------------------------
+"""Run one ngspice deck in batch mode and collect its figures, failing on any sign of a bad run."""
 
 import math
 import re

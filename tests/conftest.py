@@ -1,4 +1,7 @@
-"""Shared set-up of the lna122 tests: the tree's root on the import path, and ngspice."""
+#---------------------------------------------------------------
+# conftest.py           shared set-up of the tests
+#---------------------------------------------------------------
+"""Shared set-up of the tests: the tree on the import path, and ngspice."""
 
 import shutil
 import sys

@@ -1,13 +1,7 @@
-"""Tests of the RF extraction (model/rfx.py): the four the specification names, and the
-reader's refusals of broken files.
-
-- a known two-port with a computed answer: series 50 ohm then shunt 50 ohm, simulated by
-  ngspice (.sp and .noise), against S, gain, S11, mu and NF worked out by hand;
-- a port swap that must change S21 and S12: a non-reciprocal two-port, simulated with its
-  ports one way and the other;
-- both orderings when picking a worst corner;
-- a truncated file, which must fail (and other broken files).
-"""
+#---------------------------------------------------------------
+# test_rfx.py           tests of the RF extraction
+#---------------------------------------------------------------
+"""Tests of the RF extraction."""
 
 import math
 

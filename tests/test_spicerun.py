@@ -1,5 +1,7 @@
-"""Tests of the ngspice runner (model/spicerun.py): a command bench must fail when a
-simulation fails (R10). The decks are in tests/cases (run_*.cir)."""
+#---------------------------------------------------------------
+# test_spicerun.py      tests of the ngspice runner
+#---------------------------------------------------------------
+"""Tests of the ngspice runner: a bench must fail when a simulation fails."""
 
 import os
 

@@ -1,3 +1,6 @@
+#---------------------------------------------------------------
+# test_tline.py         line ladder against the closed-form line
+#---------------------------------------------------------------
 """The line ladder (cells/lna122_tline.spice) against the closed-form Q 15 line (R4).
 
 ngspice runs tests/cases/tline_stubs.cir: a 1 A AC current into four stubs, 50 ohm 90 deg

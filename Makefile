@@ -1,0 +1,26 @@
+#---------------------------------------------------------------
+# Makefile              build, main job and tests of lna122
+#---------------------------------------------------------------
+PY := .venv/bin/python
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: sim test venv clean
+
+venv: .venv/.done
+.venv/.done: requirements.txt
+	python3 -m venv .venv
+	.venv/bin/pip install -q -r requirements.txt
+	touch $@
+
+sim: venv
+	$(PY) benches/sim.py
+
+test: venv
+	$(PY) -m pytest -q tests
+	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
+	@echo "== signoff/pending (figures and parts not yet met or built)"
+	@cat signoff/pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,151 @@
+lna122 design review
+====================
+
+1. Findings
+-----------
+
+The plan was reviewed before design work (R1 to R11), again after the first cut had run at every
+corner (R12 to R25), and once more from the specification and the plan alone (the three cases of the
+second review, which are R15, R16 and R17). The table below gives each finding with its failing case,
+its severity, the fix and the test or run that covers it. A finding whose fix is not built yet says
+so in the last column and stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - A trim of switched diode area on one reference needs about 190 emitters in Q1 or 54 mW.
+     - high
+     - One mirror diode per stage at its CE's density, each on its own PTAT pin. DAC units are diodes
+       with an rppd emitter resistor and an lv switch.
+     - ``power`` row at every code (CI); ``bias_block`` bench prints stage currents and the mirror
+       ratio at each code (run at tt, outside CI).
+   * - R2
+     - A 0.5 pF MIM is inductive at 122 GHz, so the CB emitter shows a negative resistance.
+     - high
+     - RF MIMs are cap_rfcmim sized to series-resonate near 122 GHz, with a cap_cmim behind a
+       resistor for low frequency and a standing rsil resistor in each CB base.
+     - ``re_zcb`` and ``mu`` rows, 1 to 300 GHz, with the rfcmim models; ``feed_ratio`` row.
+   * - R3
+     - Base current in a 1 kohm R_b cuts I_C1 by 9 to 27 % over the beta corners.
+     - medium
+     - R_b of about 190 ohm with R_m = 4·R_b in the mirror diode's base link.
+     - ``bias_block`` bench (ratio against the bias-path equation; 7.7 % and 8.7 % at tt, code 0).
+       Slow and fast not run yet.
+   * - R4
+     - A quarter-wave feed as one pi section is 3 times low at 122 GHz and has the wrong sign at 300 GHz.
+     - high
+     - Ladders of 16 pi sections, each at most 15 degrees at 300 GHz.
+     - ``tests/test_tline.py`` against the closed-form Q 15 line.
+   * - R5
+     - The trim picked at the row's own supply trims supply spread out.
+     - medium
+     - The code is picked at 27 C and 2.5 V in the same ngspice run, then the row's temperature and
+       supply are set.
+     - ``trim`` and ``mixer`` benches; the spread rows at 2.375 and 2.625 V.
+   * - R6
+     - With vcas tracking vcc, the CE's VCE reaches 1.57 V at fast, 85 C, 2.625 V.
+     - high
+     - vcas from two diodes and rppd referenced to gnd.
+     - ``vce_max`` (1.42 V worst) and ``vcb_min`` (0.18 V worst) rows at codes 0 and 7, every corner.
+   * - R7
+     - The trim range is smaller than the process spread, and a clamped search says nothing.
+     - high
+     - The trim bench prints ``clamped`` and ``residual_db``; a project row holds clamped = 0.
+     - ``trim_clamped`` row, unmet at tt and pending (see R12).
+   * - R8
+     - 10 dB per stage is a ceiling, not a plan.
+     - medium
+     - 8 dB per stage budgeted; 11.5 dB worst corner before trim as the target.
+     - ``s21`` row: 10.4 dB at slow, 85 C. No one-stage bench yet.
+   * - R9
+     - S11 reaches -7 dB at the extremes as Q1's input capacitance moves with trim and temperature.
+     - medium
+     - Narrow trim range on stage 1; emitter return line TL_E1.
+     - ``s11`` row: -9.1 dB at fast, -40 C.
+   * - R10
+     - A failed operating point or measure inside a command bench was invisible.
+     - high
+     - Every command fails on an ngspice error, a failed or missing measure or a 'Transient op' line.
+     - ``tests/test_spicerun.py``.
+   * - R11
+     - The mixer bench ran at the reset code.
+     - low
+     - The mixer bench picks the code with the trim bench's function.
+     - ``mixer`` bench prints the code it used.
+   * - R12
+     - The eight codes move S21 by 1.3 dB against 10.4 dB from slow to fast at 27 C.
+     - high
+     - Both stages follow the code; a window of at least the process spread plus 1 dB.
+     - Not built yet: ``window-bench`` in pending; ``trim_clamped`` and the spread goals pending.
+   * - R13
+     - S21 peaks at 105 to 115 GHz, below the band.
+     - high
+     - Networks re-centred with lower Q; peak within 118 to 130 GHz.
+     - Not built yet: no peak or slope row.
+   * - R14
+     - mu has 4 % margin at 1 GHz and 250 to 270 GHz.
+     - medium
+     - mu at least 1.1 on the schematic as the target.
+     - ``mu`` row prints ``mu_min_at_ghz``; 1.037 at fast, -40 C, below the 1.1 target.
+   * - R15
+     - Port mu cannot see a loop closed between the stages.
+     - high
+     - The product of the reflections at the stage junction stays inside the unit circle.
+     - Not built yet: no inter-stage loop row.
+   * - R16
+     - A trim that uses the die's own corner cannot run in production.
+     - high
+     - One fixed table of seven thresholds on the one gain measured at 27 C.
+     - Not built yet: ``trim-table`` in pending.
+   * - R17
+     - A model row with only a maximum passes a model that reads 4 dB low.
+     - medium
+     - gain_error_db is the absolute difference.
+     - Not built yet: ``model-bench`` in pending.
+   * - R18
+     - The core's schematic has no wire loads and the switches no junction areas.
+     - medium
+     - A few fF on each RF node until the core is drawn; junction areas on the switches.
+     - Not built yet.
+   * - R19
+     - The power bench starts from the operating point, so start-up is never seen.
+     - medium
+     - vcc ramps from 0 V and the settled current comes from the transient.
+     - Not built yet.
+   * - R20
+     - Mismatch spreads the trimmed gain at slow, 85 C, 2.375 V from 9.4 to 10.7 dB.
+     - high
+     - Window margin for mismatch; the dominant mismatch found and enlarged.
+     - ``spread_hot_lo``: 9.4 dB, 4 of 60 values under 10 dB. Fix not built yet.
+   * - R21
+     - Three bits cannot cover an 11.4 dB window in 1 dB steps.
+     - medium
+     - Depth at least the process spread plus 1 dB, steps as the DAC's law gives them.
+     - Not built yet: ``window-bench`` in pending.
+   * - R22
+     - Trimming stage 1 deep breaks S11 at fast, -40 C.
+     - medium
+     - Depth from stage 2 with DAC units larger than its mirror diode.
+     - ``s11`` row at every corner. Fix not built yet.
+   * - R23
+     - The spread budget does not close with three bits.
+     - medium
+     - Analysis in the design note, three recorded attempts, goals pending with best figures.
+     - Spread goals pending (10.5 and 11.5 dB).
+   * - R24
+     - No choice of G_t gives the slow die its gain at 85 C.
+     - high
+     - A gain row on the RF design: slow, 85 C, 2.375 V, code 0, lowest of ten samples at least 10.5 dB.
+     - Not built yet.
+   * - R25
+     - The clamped flag marks good dies at the ends of the table.
+     - low
+     - clamped only when the code leaves the gain further from G_t than half a step.
+     - Not built yet.
