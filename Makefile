@@ -5,7 +5,7 @@ PY := .venv/bin/python
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: sim test venv clean
+.PHONY: sim test venv clean window trim-table ideal-spread
 
 venv: .venv/.done
 .venv/.done: requirements.txt
@@ -21,6 +21,17 @@ test: venv
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
 	@echo "== signoff/pending (figures and parts not yet met or built)"
 	@cat signoff/pending
+
+# trim window at slow, tt and fast, and the table made from it
+window: venv
+	$(PY) benches/window_sweep.py
+
+trim-table: venv
+	$(PY) model/generate_trim_table.py
+
+# the spread rows' samples with an ideal per-die search in place of the table
+ideal-spread: venv
+	$(PY) benches/ideal_sweep.py
 
 clean:
 	rm -rf build

@@ -9,14 +9,9 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from model import rfx, spicerun  # noqa: E402
+from model import rfx, spicerun, trim  # noqa: E402
 
-# G_t is S21 at tt, 27 C, code 0, the top of the tt window (17.2 to 18.5 dB), so the search clamps
-# there. It is provisional until the trim covers every corner.
-G_TARGET_DB = 18.5
-TRIM_TEMP = 27.0
-TRIM_VDD = 2.5
-CODES = range(8)
+CODES = trim.CODES
 
 
 def environment():
@@ -56,7 +51,7 @@ def deck(env, load, body):
         f".include {env['SIGNOFF_HEADER']}",
         f".include {env['SIGNOFF_NETLIST']}",
         f".include {folder / 'levels.spice'}",
-        ".param code=3",
+        f".param code={trim.RESET_CODE}",
         fixture(),
         "Vp1 rfin 0 dc 0 ac 1 portnum 1 z0 50",
         load,
@@ -66,39 +61,64 @@ def deck(env, load, body):
         ".end", ""])
 
 
-def pick_code_control():
-    """ngspice control lines: S21 at 122 GHz for each code at 27 C and 2.5 V, and the code nearest G_t.
+def tester_control(table):
+    """ngspice control lines of the tester: S21 at 122 GHz at 27 C, 2.5 V and the reset code,
+    then the table's pick.
 
-    Leaves the variable bestcode; prints gain27_codeN for each code."""
-    lines = [f"alterparam vdd={TRIM_VDD}",
-             "set bestcode = -1", "set besterr = 1e9",
-             "let c = 0", "while c < 8",
-             "  alterparam code = $&c", "  reset", f"  option temp={TRIM_TEMP}",
-             "  sp lin 1 122e9 122e9",
-             "  let g = db(s_2_1)",
-             "  echo \"gain27_code$&c = $&g\"",
-             f"  let e = abs(g - {G_TARGET_DB})",
-             "  if e < $besterr", "    set besterr = $&e", "    set bestcode = $&c", "  end",
-             "  let c = c + 1", "end"]
+    Prints gain27_db and picked, and leaves the code in the variable trimcode."""
+    lines = [f"alterparam vdd={trim.TRIM_VDD}", f"alterparam code={table.reset_code}",
+             "reset", f"option temp={trim.TRIM_TEMP}",
+             f"sp lin 1 {trim.TRIM_FREQ:g} {trim.TRIM_FREQ:g}",
+             "let gain27_db = db(s_2_1)",
+             "print gain27_db",
+             trim.control_lines(table, gain="gain27_db", code="trimcode"),
+             "echo \"picked = $trimcode\""]
     return "\n".join(lines)
+
+
+def neighbour_control():
+    """Control lines for S21 at 27 C and 2.5 V at the picked code and at each neighbour that
+    exists; prints gain27_codeN. They must follow tester_control before any other analysis."""
+    lines = ["let trimlo = trimcodecount - 1", "let trimhi = trimcodecount + 1",
+             "set trimlo = \"$&trimlo\"", "set trimhi = \"$&trimhi\""]
+    for var, test in (("trimlo", "if $trimlo ge 0"), ("trimcode", None), ("trimhi", "if $trimhi le 7")):
+        block = [f"alterparam code = ${var}", "reset", f"option temp={trim.TRIM_TEMP}",
+                 f"sp lin 1 {trim.TRIM_FREQ:g} {trim.TRIM_FREQ:g}",
+                 "let g = db(s_2_1)", f"echo \"gain27_code${var} = $&g\""]
+        if test:
+            block = [test] + ["  " + line for line in block] + ["end"]
+        lines += block
+    return "\n".join(lines)
+
+
+def checked_pick(table, figures):
+    """The table's code for the printed gain27_db, which must be the code picked in ngspice."""
+    code = trim.code_for_gain(table, figures["gain27_db"])
+    if code != int(figures["picked"]):
+        raise SystemExit(f"the code picked in ngspice ({figures['picked']:g}) is not the table's "
+                         f"({code}) for {figures['gain27_db']} dB")
+    return code
+
+
+def trim_figures(table, figures):
+    """code, gain27_db, gain27_code_db and clamped from the tester's and neighbours' prints,
+    after checking that the Python pick agrees with the one made in ngspice."""
+    code = checked_pick(table, figures)
+    gains = {c: figures[f"gain27_code{c}"] for c in CODES if f"gain27_code{c}" in figures}
+    wanted = [c for c in (code - 1, code, code + 1) if c in CODES]
+    if sorted(gains) != wanted:
+        raise SystemExit(f"gains at 27 C printed for codes {sorted(gains)}, expected {wanted}")
+    return {"code": code, "gain27_db": figures["gain27_db"], "gain27_code_db": gains[code],
+            "clamped": trim.clamped(code, gains, table.target_db)}
 
 
 def measure_setup(env, params=()):
     """Control lines that put the row's temperature and supply back, at the picked code.
 
     params: more (name, value) pairs to set for the measurement, such as the mixer bench's load."""
-    lines = [f"alterparam vdd={float(env['SIGNOFF_VDD'])}", "alterparam code = $bestcode"]
+    lines = [f"alterparam vdd={float(env['SIGNOFF_VDD'])}", "alterparam code = $trimcode"]
     lines += [f"alterparam {name}={value}" for name, value in params]
     return "\n".join(lines + ["reset", f"option temp={float(env['SIGNOFF_TEMP'])}"])
-
-
-def pick_figures(figures):
-    """code, residual_db, clamped from the pick's printed gains (all eight must be there)."""
-    gains = [figures[f"gain27_code{c}"] for c in CODES]
-    code = min(CODES, key=lambda c: abs(gains[c] - G_TARGET_DB))
-    clamped = int(not min(gains) <= G_TARGET_DB <= max(gains))
-    return {"code": code, "residual_db": gains[code] - G_TARGET_DB, "clamped": clamped,
-            "gain27_db": gains[3]}
 
 
 def run(env, text, expect):

@@ -8,7 +8,7 @@ vgain_db is 20 log |v(rfout) / v(rfin)| at 122 GHz with rfout loaded by 100 ohm 
 import sys
 
 import lna122_bench as lb
-from lna122_bench import rfx
+from lna122_bench import rfx, trim
 
 # The two bench resistors connect either the tester's port or the mixer load to rfout: 1 mohm is
 # a wire and 1 Tohm is open. They belong to the test set-up, not to the chip.
@@ -23,25 +23,22 @@ XCmx mx 0 cap_cmim w=4.4e-6 l=4.4e-6"""
 
 def main():
     env = lb.environment()
+    table = trim.load_table()
     body = "\n".join([
-        lb.pick_code_control(),
+        lb.tester_control(table),
         lb.measure_setup(env, params=[("rport", "1e12"), ("rmixer", "1e-3")]),
-        "echo \"picked = $bestcode\"",
         "ac lin 1 122e9 122e9",
         "let av = db(v(rfout)/v(rfin))",
         "echo \"vgain_db = $&av\"",
     ])
-    expect = [f"gain27_code{c}" for c in lb.CODES] + ["picked", "vgain_db"]
-    _, figures = lb.run(env, lb.deck(env, LOAD, body), expect)
-    pick = lb.pick_figures(figures)
-    if pick["code"] != int(figures["picked"]):
-        raise SystemExit(f"the code picked in ngspice ({figures['picked']}) is not the nearest to G_t ({pick['code']})")
-    lb.emit({"code": pick["code"], "vgain_db": figures["vgain_db"]})
+    _, figures = lb.run(env, lb.deck(env, LOAD, body), ["gain27_db", "picked", "vgain_db"])
+    code = lb.checked_pick(table, figures)
+    lb.emit({"code": code, "vgain_db": figures["vgain_db"]})
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (rfx.ExtractionError, lb.spicerun.SpiceRunError, KeyError) as exc:
+    except (rfx.ExtractionError, lb.spicerun.SpiceRunError, trim.TrimTableError, KeyError) as exc:
         print(f"mixer: {exc}", file=sys.stderr)
         sys.exit(1)

@@ -1,0 +1,226 @@
+#---------------------------------------------------------------
+# generate_trim_table.py  make trim-table: the one trim table
+#---------------------------------------------------------------
+"""make trim-table: model/trim_table.toml from the window sweeps of slow, tt and fast together.
+
+The rule:
+- G_t is the slow die's gain at code 0, 27 C and 2.5 V, less twice the standard deviation of
+  that gain over its mismatch samples.
+- A die is known to the tester only by its gain m at the reset code. Its gain at any code and
+  temperature is taken from the three corners' windows, interpolated linearly in m between
+  neighbouring corners and extended along the end segments beyond them.
+- A die of gain m is aimed at the 27 C gain G_t - beta (m - m_tt), so a die that measures low is
+  aimed slightly above G_t and one that measures high slightly below. Threshold k (1 to 7) is the
+  m at which the midpoint of the gains at codes k-1 and k meets that aim, so every die takes the
+  code nearest its aim.
+- beta (0 to 0.25) is the one that makes the larger of the predicted -40 C and 85 C spreads least,
+  over dies from the slow to the fast corner at 2.5 V; a tie goes to the smaller beta. It is
+  limited so that the slow, tt and fast dies themselves each still take the code nearest G_t.
+  The trim bench reads a die as clamped when its code is not the one nearest G_t, so a larger
+  skew would mark those dies clamped.
+"""
+import json
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from model import trim  # noqa: E402
+
+WINDOW = ROOT / "build/window/window.json"
+CORNERS = ("slow", "tt", "fast")
+TEMPS = ("gain27", "gaincold", "gainhot")
+MARGIN_SD = 2.0
+BETAS = np.round(np.arange(0.0, 0.2501, 0.005), 6)
+DIES = 2001                     # dies spaced evenly in m from slow to fast, for the spreads
+
+
+class WindowError(ValueError):
+    """Window sweeps that cannot give a table."""
+
+
+# ---------------------------------------------------------------- die family
+
+class Family:
+    """Gains of a die against its measured gain m, from the corners' windows."""
+
+    def __init__(self, windows, reset_code):
+        curves = {}
+        for corner in CORNERS:
+            if corner not in windows:
+                raise WindowError(f"no window of the {corner} corner")
+            curves[corner] = {t: _curve(windows[corner], t, corner) for t in TEMPS}
+        order = sorted(CORNERS, key=lambda c: curves[c]["gain27"][reset_code])
+        if order != list(CORNERS):
+            raise WindowError(f"the corners' gains at the reset code do not rise from slow to "
+                              f"fast (order {', '.join(order)})")
+        for corner in CORNERS:
+            g = curves[corner]["gain27"]
+            if not np.all(np.diff(g) < 0):
+                raise WindowError(f"{corner}: the gain at 27 C does not fall with every code step "
+                                  f"({', '.join(f'{x:.3f}' for x in g)})")
+        self.m = np.array([curves[c]["gain27"][reset_code] for c in CORNERS])
+        self.gains = {t: np.array([curves[c][t] for c in CORNERS]) for t in TEMPS}
+
+    def segment(self, m):
+        return 0 if m <= self.m[1] else 1
+
+    def at(self, m, temp):
+        """Gains at the eight codes of a die of measured gain m, at one of TEMPS."""
+        j = self.segment(m)
+        g = self.gains[temp]
+        slope = (g[j + 1] - g[j]) / (self.m[j + 1] - self.m[j])
+        return g[j] + (m - self.m[j]) * slope
+
+    def slopes(self, j, temp="gain27"):
+        g = self.gains[temp]
+        return (g[j + 1] - g[j]) / (self.m[j + 1] - self.m[j])
+
+
+def _curve(window, temp, corner):
+    try:
+        values = [float(window[f"{temp}_code{c}"]) for c in trim.CODES]
+    except KeyError as exc:
+        raise WindowError(f"{corner}: window has no {exc.args[0]}") from exc
+    except (TypeError, ValueError) as exc:
+        raise WindowError(f"{corner}: window holds a value that is not a number ({exc})") from exc
+    if not all(math.isfinite(v) for v in values):
+        raise WindowError(f"{corner}: window holds nan or inf in {temp}")
+    return np.array(values)
+
+
+# ---------------------------------------------------------------- table
+
+def target_db(slow_nominal, slow_samples):
+    """G_t and the margin below the slow die's code-0 gain."""
+    if len(slow_samples) < 2:
+        raise WindowError("the slow corner needs at least two mismatch samples for G_t's margin")
+    values = np.array([float(s["gain27_code0"]) for s in slow_samples])
+    margin = MARGIN_SD * float(np.std(values, ddof=1))
+    return float(slow_nominal["gain27_code0"]) - margin, margin
+
+
+def thresholds(family, target, beta):
+    """The seven thresholds on m for one aim G_t - beta (m - m_tt)."""
+    m_tt = family.m[1]
+    found = []
+    for k in range(1, len(trim.CODES)):
+        roots = []
+        for j in (0, 1):
+            slope = 0.5 * (family.slopes(j)[k - 1] + family.slopes(j)[k]) + beta
+            if slope <= 0:
+                raise WindowError(f"between codes {k - 1} and {k} the gain does not rise with "
+                                  f"the measured gain ({'slow-tt' if j == 0 else 'tt-fast'})")
+            m0 = family.m[j]
+            g = family.gains["gain27"][j]
+            h0 = 0.5 * (g[k - 1] + g[k]) - (target - beta * (m0 - m_tt))
+            root = m0 - h0 / slope
+            if (j == 0 and root <= family.m[1]) or (j == 1 and root > family.m[1]):
+                roots.append(root)
+        if len(roots) != 1:
+            raise WindowError(f"no single threshold between codes {k - 1} and {k}")
+        found.append(roots[0])
+    return tuple(found)
+
+
+def code_for(m, table_thresholds):
+    return sum(1 for t in table_thresholds if m >= t)
+
+
+def predicted_spreads(family, table_thresholds):
+    """Spread of the trimmed gain at each temperature over dies from slow to fast."""
+    spreads = {}
+    dies = np.linspace(family.m[0], family.m[2], DIES)
+    for temp in TEMPS:
+        values = [family.at(m, temp)[code_for(m, table_thresholds)] for m in dies]
+        spreads[temp] = float(np.ptp(values))
+    return spreads
+
+
+def generate(window):
+    """{target_db, reset_code, thresholds_db, beta, margin_db, spreads, m}, from window.json."""
+    try:
+        reset = int(window["reset_code"])
+        corners = window["corners"]
+        nominal = {c: corners[c]["nominal"] for c in CORNERS}
+        slow_samples = corners["slow"]["samples"]
+    except (KeyError, TypeError, ValueError) as exc:
+        raise WindowError(f"window sweeps incomplete ({exc!r})") from exc
+    if reset not in trim.CODES:
+        raise WindowError(f"reset code {reset} is not 0 to 7")
+    family = Family(nominal, reset)
+    target, margin = target_db(nominal["slow"], slow_samples)
+
+    nearest = [trim.nearest_code(dict(enumerate(family.gains["gain27"][i])), target) for i in range(3)]
+    best = None
+    for beta in BETAS:
+        found = thresholds(family, target, float(beta))
+        if [code_for(m, found) for m in family.m] != nearest:
+            continue
+        spreads = predicted_spreads(family, found)
+        worst = max(spreads["gaincold"], spreads["gainhot"])
+        if best is None or worst < best[0] - 1e-9:
+            best = (worst, float(beta), found, spreads)
+    if best is None:
+        raise WindowError("no aim leaves the slow, tt and fast dies at the codes nearest G_t")
+    _, beta, found, spreads = best
+
+    rounded = [round(t, 3) for t in found]
+    if any(b <= a for a, b in zip(rounded, rounded[1:])):
+        raise WindowError(f"thresholds {rounded} do not rise once rounded")
+    return {"target_db": round(target, 3), "reset_code": reset, "thresholds_db": rounded,
+            "beta": beta, "margin_db": margin, "spreads": spreads, "m": family.m.tolist()}
+
+
+def table_text(result, window):
+    lines = [
+        "#---------------------------------------------------------------",
+        "# trim_table.toml      production trim table, generated",
+        "#---------------------------------------------------------------",
+        "# Generated by make trim-table (model/generate_trim_table.py) from build/window/window.json,",
+        f"# made by make window on circuit {window.get('circuit', 'unknown')} with:",
+    ]
+    lines += [f"#   {c}" for c in window.get("commands", [])]
+    lines += [
+        "# Regenerate it after any change to the circuit; never edit it by hand.",
+        "#",
+        "# Basis, in dB at 27 C and 2.5 V unless stated:",
+        "#   gain at the reset code (slow, tt, fast)   "
+        + ", ".join(f"{x:.3f}" for x in result["m"]),
+        f"#   margin of G_t below slow at code 0        {result['margin_db']:.3f}",
+        f"#   aim slope beta                           {result['beta']:.3f}",
+        "#   predicted spread at -40, 27 and 85 C     "
+        + ", ".join(f"{result['spreads'][t]:.3f}" for t in TEMPS)
+        + "  (slow to fast, no mismatch)",
+        "",
+        f"target_db     = {result['target_db']:.3f}",
+        f"reset_code    = {result['reset_code']}",
+        "thresholds_db = [" + ", ".join(f"{t:.3f}" for t in result["thresholds_db"]) + "]",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def main():
+    try:
+        window = json.loads(WINDOW.read_text())
+    except OSError as exc:
+        raise SystemExit(f"trim-table: cannot read {WINDOW} ({exc}); run make window first")
+    except json.JSONDecodeError as exc:
+        raise SystemExit(f"trim-table: {WINDOW} is not readable ({exc})")
+    try:
+        result = generate(window)
+    except WindowError as exc:
+        raise SystemExit(f"trim-table: {exc}")
+    text = table_text(result, window)
+    trim.table_from_dict({k: result[k] for k in ("target_db", "reset_code", "thresholds_db")},
+                         "generated table")
+    trim.TABLE_PATH.write_text(text)
+    print(text)
+
+
+if __name__ == "__main__":
+    main()
