@@ -32,7 +32,10 @@ def signoff_sim(bench, corner):
                "--at", "vdd=" + ",".join(f"{v:g}" for v in VDDS)]
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     (OUT / f"{bench}_{corner}.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
+    # signoff sim exits 1 when a row of the trim bench misses, which is no fault of the run.
+    # A run that failed leaves no figures, and sample_runs stops on that.
+    allowed = (0, 1) if bench == "trim" else (0,)
+    if done.returncode not in allowed:
         raise SystemExit(f"ideal-spread: {' '.join(command)} failed (exit {done.returncode}); "
                          f"see {OUT / (bench + '_' + corner + '.log')}")
     return out / "spec" / bench

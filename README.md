@@ -59,6 +59,14 @@ Two commands do all the set-up (a Python venv from `requirements.txt`):
 | `make sim` | the main job: the LNA at tt, 27 C, 2.5 V and the reset code, printing S21, NF, S11, mu and power and writing `doc/lna122_tt.png` |
 | `make test` | the pytest tests, then `signoff run` on every configuration in `signoff/`, then `signoff/pending` |
 
+Longer sweeps are make targets whose results are written under `build/`, as the table below shows.
+
+| command | what it does |
+|---|---|
+| `make window` | S21 at 122 GHz against the trim code at 27 C and 2.5 V, at slow, tt and fast, each once without mismatch and with ten samples |
+| `make trim-table` | `model/trim_table.toml`, the one trim table, from the window sweeps of all three corners |
+| `make ideal-spread` | the gain spread of the spread rows' samples with the table and with an ideal per-die search |
+
 The project needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT` and the sign-off command
 `signoff`, which judges every row of the specification. Only a run whose last line is SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
