@@ -5,7 +5,7 @@
 * diode, so a higher code gives less CE current. Every unit is its own instance, never m=,
 * so each gets its own mismatch draw.
 
-.subckt lna122_bias vref trim2 trim1 trim0 gnd wu=1e-6 lu=15e-6 lrb=2.6e-6
+.subckt lna122_bias vref trim2 trim1 trim0 gnd nu=1 wu=1e-6 lu=15e-6 lrb=2.6e-6
 
 * mirror diode
 XQm   vref bm   gnd  gnd  npn13G2  Nx=1                    ; 1/4 of the CE, same density
@@ -13,25 +13,25 @@ XRm   vref bm   gnd  rppd  w=1e-6 l={lrb} b=0              ; 4*R_b, cancels the 
 
 * DAC units, weights 1, 2, 4
 * The off units carry no current, which stalls self-heating, so they run with selft=0.
-XQu0  vref vref e0   gnd  npn13G2  Nx=1 selft=0            ; VBE short of Q_m by VT*ln(Im/Iu)
+XQu0  vref vref e0   gnd  npn13G2  Nx={nu} selft=0            ; VBE short of Q_m by VT*ln(Im/Iu)
 XRu0  e0   d0   gnd  rppd  w={wu} l={lu} b=0               ; sets the unit current
 XMs0  d0   trim0 gnd gnd  sg13_lv_nmos w=40e-6 l=0.13e-6 ng=8   ; 15 ohm on, 3 % of the unit
-XQu1a vref vref e1a  gnd  npn13G2  Nx=1 selft=0
+XQu1a vref vref e1a  gnd  npn13G2  Nx={nu} selft=0
 XRu1a e1a  d1a  gnd  rppd  w={wu} l={lu} b=0
 XMs1a d1a  trim1 gnd gnd  sg13_lv_nmos w=40e-6 l=0.13e-6 ng=8
-XQu1b vref vref e1b  gnd  npn13G2  Nx=1 selft=0
+XQu1b vref vref e1b  gnd  npn13G2  Nx={nu} selft=0
 XRu1b e1b  d1b  gnd  rppd  w={wu} l={lu} b=0
 XMs1b d1b  trim1 gnd gnd  sg13_lv_nmos w=40e-6 l=0.13e-6 ng=8
-XQu2a vref vref e2a  gnd  npn13G2  Nx=1 selft=0
+XQu2a vref vref e2a  gnd  npn13G2  Nx={nu} selft=0
 XRu2a e2a  d2a  gnd  rppd  w={wu} l={lu} b=0
 XMs2a d2a  trim2 gnd gnd  sg13_lv_nmos w=40e-6 l=0.13e-6 ng=8
-XQu2b vref vref e2b  gnd  npn13G2  Nx=1 selft=0
+XQu2b vref vref e2b  gnd  npn13G2  Nx={nu} selft=0
 XRu2b e2b  d2b  gnd  rppd  w={wu} l={lu} b=0
 XMs2b d2b  trim2 gnd gnd  sg13_lv_nmos w=40e-6 l=0.13e-6 ng=8
-XQu2c vref vref e2c  gnd  npn13G2  Nx=1 selft=0
+XQu2c vref vref e2c  gnd  npn13G2  Nx={nu} selft=0
 XRu2c e2c  d2c  gnd  rppd  w={wu} l={lu} b=0
 XMs2c d2c  trim2 gnd gnd  sg13_lv_nmos w=40e-6 l=0.13e-6 ng=8
-XQu2d vref vref e2d  gnd  npn13G2  Nx=1 selft=0
+XQu2d vref vref e2d  gnd  npn13G2  Nx={nu} selft=0
 XRu2d e2d  d2d  gnd  rppd  w={wu} l={lu} b=0
 XMs2d d2d  trim2 gnd gnd  sg13_lv_nmos w=40e-6 l=0.13e-6 ng=8
 .ends lna122_bias
