@@ -134,6 +134,39 @@ def worst_s11_db(net, f_lo=122e9, f_hi=123e9):
     return float(np.max(db20(net.s[i:j + 1, 0, 0])))
 
 
+def gain_peak(net, f_lo=60e9, f_hi=250e9):
+    """(frequency, |S21| in dB) of the largest |S21| among the points within f_lo..f_hi.
+
+    Where that point is a local maximum with a point on each side, a parabola through the
+    three dB values places the peak between points; at a window or sweep edge the point
+    itself is returned.
+    """
+    g = db20(net.s[:, 1, 0])
+    inside = np.flatnonzero((net.f >= f_lo * (1 - 1e-9)) & (net.f <= f_hi * (1 + 1e-9)))
+    if not len(inside):
+        raise ExtractionError(f"{net.name}: no point within {f_lo:g}..{f_hi:g} Hz")
+    i = int(inside[np.argmax(g[inside])])
+    if i == 0 or i == len(g) - 1 or g[i - 1] > g[i] or g[i + 1] > g[i]:
+        return float(net.f[i]), float(g[i])
+
+    # vertex of the parabola through three points, in GHz to keep the sums well scaled
+    x = net.f[i - 1:i + 2] / 1e9
+    a, b, c = np.polyfit(x, g[i - 1:i + 2], 2)
+    if a >= 0:
+        return float(net.f[i]), float(g[i])
+    x_peak = -b / (2 * a)
+    return float(x_peak * 1e9), float(c - b * b / (4 * a))
+
+
+def gain_slope(net, f=F122):
+    """d|S21|dB/df at f in dB/GHz, from the points either side of f."""
+    i = at_frequency(net, f)
+    if i == 0 or i == len(net.f) - 1:
+        raise ExtractionError(f"{net.name}: {f:g} Hz needs a point on each side")
+    g = db20(net.s[[i - 1, i + 1], 1, 0])
+    return float((g[1] - g[0]) / ((net.f[i + 1] - net.f[i - 1]) / 1e9))
+
+
 # ---------------------------------------------------------------- stability
 
 def mu_factors(net):
