@@ -1,0 +1,29 @@
+*---------------------------------------------------------------
+* lna122_split.spice    the fixture with the stage junction parted
+*---------------------------------------------------------------
+.include cells/lna122.spice
+Vcc vcc 0 {vdd}
+
+* PTAT references from vcc, 5.5 and 7.5 mA stage currents at 27 C, code 0
+* Each reference needs 0.3 V across it, as a PMOS output does, and gives proportionally less
+* below that, so it can never lift its mirror above vcc while vcc comes up.
+.param i01=1.300m i02=1.775m vhead=0.3
+Bp1 vcc iptat1 I = {i01}*(temper+273.15)/300.15*min(1, max(0, v(vcc,iptat1)/{vhead}))
+Bp2 vcc iptat2 I = {i02}*(temper+273.15)/300.15*min(1, max(0, v(vcc,iptat2)/{vhead}))
+
+* code pins at vdig
+Vt2 trim2 0 {vdig*floor(code/4)}
+Vt1 trim1 0 {vdig*(floor(code/2)-2*floor(code/4))}
+Vt0 trim0 0 {vdig*(code-2*floor(code/2))}
+
+* the top level of cells/lna122.spice, with c2 parted into stage 1's collector (c2b) and the
+* inter-stage network (c2f)
+.subckt lna122_split rfin rfout vcc gnd iptat1 iptat2 trim2 trim1 trim0 c2b c2f
+Xcore  b1 b3 c2b c4 e1 e3 f1 f3 l1 l2 vcas1 vcas2 iptat1 iptat2 trim2 trim1 trim0 vcc gnd  lna122_core
+Xin    rfin b1 f1 e1 gnd       lna122_net_in
+Xis    c2f l1 b3 f3 e3 gnd     lna122_net_is
+Xout   c4 l2 rfout gnd         lna122_net_out
+Xcas   vcas1 vcas2 vcc gnd     lna122_casbias
+.ends lna122_split
+
+Xdut rfin rfout vcc 0 iptat1 iptat2 trim2 trim1 trim0 c2b c2f lna122_split

@@ -1,0 +1,45 @@
+#---------------------------------------------------------------
+# test_split_fixture.py the parted fixture follows the chip
+#---------------------------------------------------------------
+"""The loop bench's fixture must feed and join the chip exactly as the fixture and the top level do."""
+
+from conftest import ROOT
+
+
+def statements(path):
+    """The file's lines with comments, blank lines and inline comments taken out."""
+    out = []
+    for line in (ROOT / path).read_text().splitlines():
+        line = line.split(";")[0].strip()
+        if line and not line.startswith("*"):
+            out.append(" ".join(line.split()))
+    return out
+
+
+def subckt(lines, name):
+    start = next(i for i, l in enumerate(lines) if l.lower().startswith(f".subckt {name} "))
+    end = next(i for i in range(start, len(lines)) if lines[i].lower().startswith(".ends"))
+    return lines[start], lines[start + 1:end], lines[:start] + lines[end + 1:]
+
+
+def test_split_top_level_is_the_chip_with_c2_parted():
+    top_head, top_body, _ = subckt(statements("cells/lna122.spice"), "lna122")
+    head, body, _ = subckt(statements("benches/lna122_split.spice"), "lna122_split")
+    assert head.split()[2:] == top_head.split()[2:] + ["c2b", "c2f"]
+
+    # c2b on the core's port alone, c2f on the inter-stage network's alone
+    parted = {l.split()[0]: l for l in body if "c2b" in l.split() or "c2f" in l.split()}
+    assert sorted(parted) == ["Xcore", "Xis"]
+    assert "c2b" in parted["Xcore"].split() and "c2f" in parted["Xis"].split()
+    joined = [" ".join("c2" if n in ("c2b", "c2f") else n for n in l.split()) for l in body]
+    assert joined == top_body
+
+
+def test_split_fixture_feeds_the_chip_as_the_fixture_does():
+    fixture = statements("benches/lna122_fixture.spice")
+    _, _, split = subckt(statements("benches/lna122_split.spice"), "lna122_split")
+    dut = [l for l in fixture if l.startswith("Xdut ")]
+    split_dut = [l for l in split if l.startswith("Xdut ")]
+    assert len(dut) == 1 and len(split_dut) == 1
+    assert split_dut[0].split() == dut[0].split()[:-1] + ["c2b", "c2f", "lna122_split"]
+    assert [l for l in split if l not in split_dut] == [l for l in fixture if l not in dut]
