@@ -88,7 +88,8 @@ so in the last column and stands in ``signoff/pending``.
      - S21 peaks at 105 to 115 GHz, below the band.
      - high
      - Networks re-centred with lower Q; peak within 118 to 130 GHz.
-     - Not built yet: no peak or slope row.
+     - ``peak_ghz`` and ``slope`` rows from the stability sweep, both pending: 101 to 111 GHz and
+       -0.22 to -0.24 dB/GHz (``signoff sim`` of the stability bench at each corner). Fix not built yet.
    * - R14
      - mu has 4 % margin at 1 GHz and 250 to 270 GHz.
      - medium
@@ -98,7 +99,8 @@ so in the last column and stands in ``signoff/pending``.
      - Port mu cannot see a loop closed between the stages.
      - high
      - The product of the reflections at the stage junction stays inside the unit circle.
-     - Not built yet: no inter-stage loop row.
+     - ``interstage_loop`` row (loop bench) at every code, temperature and corner: no encirclement,
+       largest \|L\| 0.75 at fast, -40 C, 1 GHz (``signoff sim`` of the loop bench at each corner).
    * - R16
      - A trim that uses the die's own corner cannot run in production.
      - high
@@ -118,7 +120,8 @@ so in the last column and stands in ``signoff/pending``.
      - The power bench starts from the operating point, so start-up is never seen.
      - medium
      - vcc ramps from 0 V and the settled current comes from the transient.
-     - Not built yet.
+     - ``startup`` row (power bench) at every code at tt: settled stage currents within 0.005 % of
+       the operating point (``signoff sim`` of the power bench at tt).
    * - R20
      - Mismatch spreads the trimmed gain at slow, 85 C, 2.375 V from 9.4 to 10.7 dB.
      - high
@@ -143,7 +146,8 @@ so in the last column and stands in ``signoff/pending``.
      - No choice of G_t gives the slow die its gain at 85 C.
      - high
      - A gain row on the RF design: slow, 85 C, 2.375 V, code 0, lowest of ten samples at least 10.5 dB.
-     - Not built yet.
+     - ``slow_die`` row (gain bench), pending: 9.07 dB lowest of ten samples (``signoff sim`` of the
+       gain bench at slow). Fix not built yet.
    * - R25
      - The clamped flag marks good dies at the ends of the table.
      - low
