@@ -15,7 +15,7 @@ Iback 0 c2b dc 0 ac 1
 Ifwd  0 c2f dc 0 ac 0
 .control
 * 0.25 GHz steps. L - 1 turns by under 1 degree a step, and steps four times finer gave the
-* same count and largest |L| at tt and at fast, -40 and 85 C.
+* same count and largest |L| at tt (27 C, code 0) and at fast (-40 and 85 C, codes 0 and 7).
 save c2b c2f
 ac lin 1197 1e9 300e9
 let zback = v(c2b)

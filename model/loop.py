@@ -47,6 +47,8 @@ def encirclements(f, loop):
     loop = np.asarray(loop, dtype=complex)
     if len(loop) < 2 or len(f) != len(loop):
         raise ExtractionError("the loop needs at least two points, one for each frequency")
+    if not np.all(np.isfinite(loop)):
+        raise ExtractionError("the loop holds nan or inf")
     for end in (0, -1):
         if loop[end].real > 1:
             raise ExtractionError(

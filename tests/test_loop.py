@@ -67,6 +67,13 @@ def test_largest_picks_the_higher_bump_in_both_orders(first, second, at):
     assert f_peak == pytest.approx(at, abs=0.25e9)
 
 
+def test_loop_with_nan_is_refused():
+    broken = bandpass(0.5)
+    broken[100] = complex("nan")
+    with pytest.raises(ExtractionError, match="nan or inf"):
+        loop.encirclements(F, broken)
+
+
 def test_reflection_and_product_by_hand():
     # 150 ohm gives 0.5, 50/3 ohm gives -0.5, so L = -0.25; z + z = 0 gives L = 1
     assert loop.reflection(150.0) == pytest.approx(0.5)
