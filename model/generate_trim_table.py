@@ -193,7 +193,7 @@ def table_text(result, window):
         f"#   margin of G_t below slow at code 0        {result['margin_db']:.3f}",
         f"#   aim slope beta                           {result['beta']:.3f}",
         "#   predicted spread at -40, 27 and 85 C     "
-        + ", ".join(f"{result['spreads'][t]:.3f}" for t in TEMPS)
+        + ", ".join(f"{result['spreads'][t]:.3f}" for t in ("gaincold", "gain27", "gainhot"))
         + "  (slow to fast, no mismatch)",
         "",
         f"target_db     = {result['target_db']:.3f}",
