@@ -57,8 +57,9 @@ so in the last column and stands in ``signoff/pending``.
    * - R7
      - The trim range is smaller than the process spread, and a clamped search says nothing.
      - high
-     - The trim bench prints ``clamped`` and ``residual_db``; a project row holds clamped = 0.
-     - ``trim_clamped`` row, unmet at tt and pending (see R12).
+     - The trim bench prints ``clamped``; a project row holds clamped = 0.
+     - ``trim_clamped`` row at tt, slow and fast with ten samples, unmet for 8 of 30 samples and
+       pending (``make ideal-spread``).
    * - R8
      - 10 dB per stage is a ceiling, not a plan.
      - medium
@@ -83,7 +84,8 @@ so in the last column and stands in ``signoff/pending``.
      - The eight codes move S21 by 1.3 dB against 10.4 dB from slow to fast at 27 C.
      - high
      - Both stages follow the code; a window of at least the process spread plus 1 dB.
-     - Not built yet: ``window-bench`` in pending; ``trim_clamped`` and the spread goals pending.
+     - ``make window`` (window bench at slow, tt and fast): depth 9.1, 10.3 and 11.9 dB against
+       9.9 dB from slow to fast at code 0; ``trim_clamped`` and the spread goals pending.
    * - R13
      - S21 peaks at 105 to 115 GHz, below the band.
      - high
@@ -105,7 +107,9 @@ so in the last column and stands in ``signoff/pending``.
      - A trim that uses the die's own corner cannot run in production.
      - high
      - One fixed table of seven thresholds on the one gain measured at 27 C.
-     - Not built yet: ``trim-table`` in pending.
+     - ``model/trim_table.toml`` from ``make trim-table``, applied by the trim and mixer benches at
+       every corner and sample; ``tests/test_trim.py`` (both orders, out of span, garbled tables,
+       the Python pick against the ngspice lines).
    * - R17
      - A model row with only a maximum passes a model that reads 4 dB low.
      - medium
@@ -131,7 +135,8 @@ so in the last column and stands in ``signoff/pending``.
      - Three bits cannot cover an 11.4 dB window in 1 dB steps.
      - medium
      - Depth at least the process spread plus 1 dB, steps as the DAC's law gives them.
-     - Not built yet: ``window-bench`` in pending.
+     - ``make window`` prints depth and largest step: fast depth 11.87 dB against 11.95 dB needed
+       with mismatch, largest step 1.98 dB (fast).
    * - R22
      - Trimming stage 1 deep breaks S11 at fast, -40 C.
      - medium
@@ -141,7 +146,8 @@ so in the last column and stands in ``signoff/pending``.
      - The spread budget does not close with three bits.
      - medium
      - Analysis in the design note, three recorded attempts, goals pending with best figures.
-     - Spread goals pending (10.5 and 11.5 dB).
+     - Spread goals pending: 2.78 dB at -40 C and 3.86 dB at 85 C with the table, 2.94 and 2.93 dB
+       with an ideal per-die search (``make ideal-spread``).
    * - R24
      - No choice of G_t gives the slow die its gain at 85 C.
      - high
@@ -152,4 +158,5 @@ so in the last column and stands in ``signoff/pending``.
      - The clamped flag marks good dies at the ends of the table.
      - low
      - clamped only when the code leaves the gain further from G_t than half a step.
-     - Not built yet.
+     - ``trim_clamped`` row at tt, slow and fast with ten samples; ``tests/test_trim.py`` holds the
+       rule at codes 0, 3 and 7.
