@@ -90,8 +90,9 @@ def control_lines(table, gain="gmeas", code="trimcode"):
     """ngspice control lines of the same pick.
 
     They read the real vector `gain` (dB) of the current plot and leave the code in the shell
-    variable `code`, for `alterparam code = $trimcode`. The vector `code`count holds it too,
-    in the plot of the measurement."""
+    variable `code`, for `alterparam code = $trimcode`, and in the vector `code` + "count" of
+    that plot. A shell variable is used because the vector is lost once another analysis makes
+    a new plot current."""
     count = f"{code}count"
     lines = [f"let {count} = 0"]
     for t in table.thresholds_db:
