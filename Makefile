@@ -5,7 +5,7 @@ PY := .venv/bin/python
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: sim test venv clean
+.PHONY: sim test venv clean recentre
 
 venv: .venv/.done
 .venv/.done: requirements.txt
@@ -21,6 +21,10 @@ test: venv
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
 	@echo "== signoff/pending (figures and parts not yet met or built)"
 	@cat signoff/pending
+
+# line sizes of the networks by search (about 15 minutes); results in build/recentre
+recentre: venv
+	$(PY) benches/recentre.py
 
 clean:
 	rm -rf build

@@ -123,7 +123,7 @@ def cost(figures):
     for case, fig in figures.items():
         corner, code, temp = case[:3]
         if temp == 27:
-            total += 2 * max(0.0, 118 - fig["peak"], fig["peak"] - 130)
+            total += 5 * max(0.0, 118.5 - fig["peak"], fig["peak"] - 129.5)
             total += 20 * max(0.0, -0.15 - fig["slope"])
         if "mu" in fig:
             total += 30 * max(0.0, 1.12 - fig["mu"])
