@@ -5,7 +5,7 @@ PY := .venv/bin/python
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: sim test venv clean recentre
+.PHONY: sim test venv clean recentre crossings
 
 venv: .venv/.done
 .venv/.done: requirements.txt
@@ -25,6 +25,10 @@ test: venv
 # line sizes of the networks by search (about 15 minutes); results in build/recentre
 recentre: venv
 	$(PY) benches/recentre.py
+
+# shortest benches where the corners cross; results in build/crossings
+crossings: venv
+	$(PY) benches/crossings.py
 
 clean:
 	rm -rf build

@@ -20,17 +20,12 @@ from scipy.optimize import minimize
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from model import rfx, spicerun  # noqa: E402
+from benches.corners import header, write_spiceinit  # noqa: E402
 
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/models"
 OUT = ROOT / "build/recentre"
 EVALUATIONS = int(os.environ.get("RECENTRE_EVALUATIONS", "400"))
 WORKERS = 4
-
-# corners as in signoff/lna122.limits.toml
-LIBS = {"tt": ("mos_tt", "res_typ", "cap_typ", "hbt_typ"),
-        "slow": ("mos_ss", "res_wcs", "cap_wcs", "hbt_wcs"),
-        "fast": ("mos_ff", "res_bcs", "cap_bcs", "hbt_bcs")}
-VDIG = {"tt": 1.2, "slow": 1.08, "fast": 1.32}
+ENV = None
 
 # cases: corner, code, temperature, supply, wide sweep for mu
 CASES = [("slow", 0, 27, 2.5, True),
@@ -71,14 +66,6 @@ def write_sizes(text, sizes):
     return "\n".join(lines) + "\n"
 
 
-def header(corner, temp, vdd):
-    mos, res, cap, hbt = LIBS[corner]
-    return "\n".join([f"* {corner} {temp} C {vdd} V",
-                      f".lib {KIT}/cornerMOSlv.lib {mos}", f".lib {KIT}/cornerRES.lib {res}",
-                      f".lib {KIT}/cornerCAP.lib {cap}", f".lib {KIT}/cornerHBT.lib {hbt}",
-                      f".temp {temp}", f".param vdd={vdd} vdig={VDIG[corner]}"])
-
-
 def simulate(folder, case):
     corner, code, temp, vdd, wide = case
     name = f"{corner}_c{code}_{temp}"
@@ -91,8 +78,7 @@ def simulate(folder, case):
                       "Vp1 rfin 0 dc 0 ac 1 portnum 1 z0 50", "Vp2 rfout 0 dc 0 ac 1 portnum 2 z0 50",
                       ".control", *body, ".endc", ".end", ""])
     (folder / f"{name}.sp").write_text(deck)
-    env = dict(os.environ, SPICE_USERINIT_DIR=str(OUT), PDK="ihp-sg13g2")
-    spicerun.run(folder / f"{name}.sp", folder, env=env)
+    spicerun.run(folder / f"{name}.sp", folder, env=ENV)
     band = rfx.read_sp(folder / f"{name}_band.txt")
     s21 = rfx.db20(band.s[:, 1, 0])
     k = int(np.argmax(s21))
@@ -136,10 +122,9 @@ def cost(figures):
 
 
 def main():
+    global ENV
     OUT.mkdir(parents=True, exist_ok=True)
-    init = ["set num_threads=1", "set ng_nomodcheck"]
-    init += [f"osdi {p}" for p in sorted((KIT.parent / "osdi").glob("*.osdi"))]
-    (OUT / ".spiceinit").write_text("\n".join(init) + "\n")
+    ENV = write_spiceinit(OUT)
     net = (ROOT / "cells/lna122_net.spice").read_text()
     start = read_sizes(net)
     lo = np.array([p[2] for p in PARAMS], float)
