@@ -5,7 +5,7 @@ PY := .venv/bin/python
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: sim test venv clean window trim-table ideal-spread
+.PHONY: sim test venv clean recentre crossings window trim-table ideal-spread
 
 venv: .venv/.done
 .venv/.done: requirements.txt
@@ -21,6 +21,14 @@ test: venv
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
 	@echo "== signoff/pending (figures and parts not yet met or built)"
 	@cat signoff/pending
+
+# line sizes of the networks by search (about 15 minutes); results in build/recentre
+recentre: venv
+	$(PY) benches/recentre.py
+
+# shortest benches where the corners cross; results in build/crossings
+crossings: venv
+	$(PY) benches/crossings.py
 
 # trim window at slow, tt and fast, and the table made from it
 window: venv
