@@ -58,7 +58,7 @@ so in the last column and stands in ``signoff/pending``.
      - The trim range is smaller than the process spread, and a clamped search says nothing.
      - high
      - The trim bench prints ``clamped``; a project row holds clamped = 0.
-     - ``trim_clamped`` row at tt, slow and fast with ten samples, unmet for 8 of 30 samples and
+     - ``trim_clamped`` row at tt, slow and fast with ten samples, unmet for 7 of 30 samples and
        pending (``make ideal-spread``).
    * - R8
      - 10 dB per stage is a ceiling, not a plan.
@@ -84,8 +84,8 @@ so in the last column and stands in ``signoff/pending``.
      - The eight codes move S21 by 1.3 dB against 10.4 dB from slow to fast at 27 C.
      - high
      - Both stages follow the code; a window of at least the process spread plus 1 dB.
-     - ``make window`` (window bench at slow, tt and fast): depth 9.1, 10.3 and 11.9 dB against
-       9.9 dB from slow to fast at code 0; ``trim_clamped`` and the spread goals pending.
+     - ``make window`` (window bench at slow, tt and fast): depth 9.2, 10.4 and 12.0 dB against
+       9.8 dB from slow to fast at code 0; ``trim_clamped`` and the spread goals pending.
    * - R13
      - S21 peaks at 105 to 115 GHz, below the band.
      - high
@@ -135,7 +135,7 @@ so in the last column and stands in ``signoff/pending``.
      - Three bits cannot cover an 11.4 dB window in 1 dB steps.
      - medium
      - Depth at least the process spread plus 1 dB, steps as the DAC's law gives them.
-     - ``make window`` prints depth and largest step: fast depth 11.87 dB against 11.95 dB needed
+     - ``make window`` prints depth and largest step: fast depth 11.97 dB against 11.94 dB needed
        with mismatch, largest step 1.98 dB (fast).
    * - R22
      - Trimming stage 1 deep breaks S11 at fast, -40 C.
@@ -146,7 +146,7 @@ so in the last column and stands in ``signoff/pending``.
      - The spread budget does not close with three bits.
      - medium
      - Analysis in the design note, three recorded attempts, goals pending with best figures.
-     - Spread goals pending: 2.78 dB at -40 C and 3.86 dB at 85 C with the table, 2.94 and 2.93 dB
+     - Spread goals pending: 3.01 dB at -40 C and 3.80 dB at 85 C with the table, 2.91 and 2.66 dB
        with an ideal per-die search (``make ideal-spread``).
    * - R24
      - No choice of G_t gives the slow die its gain at 85 C.
