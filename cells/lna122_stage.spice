@@ -14,10 +14,4 @@ XCd   vcas gnd       cap_cmim   w=34e-6 l=34e-6        ; 1.7 pF, base grounded b
 .subckt lna122_stage b c e vcas gnd
 XQce  x    b    e    gnd  npn13G2    Nx=4              ; 1.25-1.9 mA per emitter, flat U at 122 GHz
 Xcb   c    x    vcas gnd  lna122_cb
-
-* estimated wire loads, removed once the core is drawn
-Cwb   b    gnd  4f
-Cwx   x    gnd  2f
-Cwc   c    gnd  4f
-Cwe   e    gnd  2f
 .ends lna122_stage
