@@ -2,10 +2,12 @@
 # Makefile              build, main job and tests of lna122
 #---------------------------------------------------------------
 PY := .venv/bin/python
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout
+GDS := build/gds/lna122_core.gds
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: sim test venv clean
+.PHONY: sim test venv layout layout-png clean
 
 venv: .venv/.done
 .venv/.done: requirements.txt
@@ -16,7 +18,15 @@ venv: .venv/.done
 sim: venv
 	$(PY) benches/sim.py
 
-test: venv
+# the core is drawn on every call, so a patched script is never hidden behind an older GDS
+layout:
+	mkdir -p $(dir $(GDS))
+	$(KLAYOUT) -zz -r layout/lna122_core.py -rd gds=$(GDS)
+
+layout-png: layout
+	$(KLAYOUT) -zz -r layout/lna122_core_png.py -rd gds=$(GDS) -rd png=doc/lna122_core_layout.png
+
+test: venv layout
 	$(PY) -m pytest -q tests
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
 	@echo "== signoff/pending (figures and parts not yet met or built)"

@@ -86,6 +86,12 @@ class Placed:
         self.cell = cell
         self.box = self.move * cell.dbbox()
 
+    def boxes(self, name):
+        """Merged shapes of a drawn layer, left to right."""
+        region = db.Region(self.cell.begin_shapes_rec(layer(name))).merged()
+        found = [self.move * polygon.bbox().to_dtype(layout.dbu) for polygon in region.each()]
+        return sorted(found, key=lambda box: (box.left, box.bottom))
+
     def pins(self, name):
         number, _ = LAYERS[name]
         shapes = self.cell.begin_shapes_rec(layout.layer(number, 2))
@@ -141,36 +147,41 @@ def bit_order(units):
     return order
 
 
+def switch_params(width, length, fingers):
+    return {"w": um(width), "l": um(length), "ng": str(fingers)}
+
+
 def switch(width, length, fingers, x, y, dummy):
     """sg13_lv_nmos with its fingers joined: drain bar on Metal2 at the top, source bar at the bottom."""
-    device = Placed("nmos", {"w": um(width), "l": um(length), "ng": str(fingers)}, x, y)
-    single = width / fingers
-    strips = [x + 0.07 + 0.51 * n for n in range(fingers + 1)]
-    gates = [x + 0.34 + 0.51 * n for n in range(fingers)]
+    device = Placed("nmos", switch_params(width, length, fingers), x, y)
+    strips, gates = device.boxes("Metal1"), device.boxes("GatPoly")
     drains, sources = strips[1::2], strips[0::2]
+    top = strips[0].top
 
     # drains
-    for left in drains:
-        rect("Metal1", left - 0.025, y + single - 0.5, left + 0.185, y + single - 0.11)
-        stack("Metal1", "Metal2", left + 0.08, y + single - 0.305)
-    drain = rect("Metal2", drains[0] - 0.065, y + single - 0.5, drains[-1] + 0.225, y + single - 0.11)
+    for strip in drains:
+        middle = strip.center().x
+        rect("Metal1", middle - 0.105, top - 0.5, middle + 0.105, top - 0.11)
+        stack("Metal1", "Metal2", middle, top - 0.305)
+    drain = rect("Metal2", drains[0].center().x - 0.145, top - 0.5, drains[-1].center().x + 0.145, top - 0.11)
 
     # sources, joined by the row's ground bar
-    for left in sources:
-        rect("Metal1", left - 0.025, y + 0.11, left + 0.185, y + 0.5)
-        stack("Metal1", "Metal2", left + 0.08, y + 0.305)
+    for strip in sources:
+        middle = strip.center().x
+        rect("Metal1", middle - 0.105, y + 0.11, middle + 0.105, y + 0.5)
+        stack("Metal1", "Metal2", middle, y + 0.305)
 
     # gates
-    for left in gates:
-        rect("GatPoly", left, y - 0.75, left + length, y - 0.18)
-    rect("GatPoly", gates[0], y - 0.75, gates[-1] + length, y - 0.45)
-    middle = snap((gates[0] + gates[-1] + length) / 2)
+    for gate in gates:
+        rect("GatPoly", gate.left, y - 0.75, gate.right, gate.bottom)
+    rect("GatPoly", gates[0].left, y - 0.75, gates[-1].right, y - 0.45)
+    middle = snap((gates[0].left + gates[-1].right) / 2)
     Placed("via_stack", {"b_layer": "GatPoly", "t_layer": "Metal1", "vn_columns": 1, "vn_rows": 1}, middle, y - 0.6)
     rect("Metal1", middle - 0.2, y - 1.3, middle + 0.2, y - 0.45)
     stack("Metal1", "Metal2", middle, y - 1.1)
     if dummy:
-        rect("Metal2", x - 0.6, y + 0.11, x - 0.3, y + single - 0.11)
-        rect("Metal2", x - 0.6, y + single - 0.5, drains[0], y + single - 0.11)
+        rect("Metal2", x - 0.6, y + 0.11, x - 0.3, top - 0.11)
+        rect("Metal2", x - 0.6, top - 0.5, drains[0].left, top - 0.11)
         wire("Metal2", [(middle, y - 1.1), (middle, y + 0.3)], 0.3)
     return device, drain, middle
 
@@ -180,7 +191,7 @@ def dac_row(mirror, x0, y_switch, trim_buses, y_tap):
     size = MIRROR[mirror]
     unit_nx, (r_width, r_length), (s_width, s_length, fingers) = size["unit_nx"], size["unit_r"], size["switch"]
     npn_width = 6.7 + 1.85 * (unit_nx - 1)
-    switch_width = 0.3 + 0.51 * fingers
+    switch_width = layout.create_cell("nmos", "SG13_dev", switch_params(s_width, s_length, fingers)).dbbox().width()
     pitch = snap(max(npn_width, switch_width + 1.5, r_width + 2.0) + 1.0)
     order = [None] + bit_order(size["units"]) + [None]
     y_res, y_npn, y_vref = row_levels(mirror, y_switch)
@@ -212,7 +223,7 @@ def dac_row(mirror, x0, y_switch, trim_buses, y_tap):
         stack("Metal1", "Metal2", middle, bottom.center().y)
 
         # switch
-        x_switch = snap(middle - (0.3 + 0.51 * fingers) / 2)
+        x_switch = snap(middle - switch_width / 2)
         _, drain, gate = switch(s_width, s_length, fingers, x_switch, y_switch, dummy)
         rect("Metal2", middle - 0.3, drain.bottom, middle + 0.3, bottom.center().y + 0.1)
         if dummy:
@@ -260,24 +271,30 @@ def stage(mirror, x_left, y_ce, y_vref, y_switch):
     stack("Metal2", "TopMetal2", x_c, y_cb + 5.0, 2, 2)
     ports["c"] = (x_c, y_cb + 4.0, 4.0)
 
-    # e: emitter of Q_ce out to the channel
-    x_e = x_l - 7.5
+    # Port channel, left to right: b, f, e. The feed end f is shorted by C_f outside the core,
+    # so its line screens the base line from the emitter's and keeps it far from the collector's.
+
+    # e: emitter of Q_ce
+    x_e = x_l - 3.5
     rect("Metal2", x_e - 0.35, ce.emitter.bottom, ce.emitter.left + 0.2, ce.emitter.top)
     stack("Metal2", "TopMetal2", x_e, ce.emitter.center().y, 2, 2)
     ports["e"] = (x_e, ce.emitter.center().y - 1.0, 2.0)
 
-    # b: base of Q_ce out to the channel
-    x_b = x_l - 3.0
-    y_b = snap(y_ce - 3.5)
-    rect("Metal1", x_b - 0.25, ce.base.bottom, ce.base.left + 0.2, ce.base.top)
-    wire("Metal1", [(x_b, ce.base.center().y), (x_b, y_b)], 0.5)
-    stack("Metal1", "TopMetal2", x_b, y_b, 2, 2)
+    # b: base of Q_ce, under the channel on Metal3
+    x_b = x_l - 12.5
+    x_drop = x_l + 1.5
+    y_b = snap(ce.base.center().y - 1.1)
+    rect("Metal1", x_drop - 0.25, ce.base.bottom, ce.base.left + 0.2, ce.base.top)
+    wire("Metal1", [(x_drop, ce.base.center().y), (x_drop, y_b)], 0.5)
+    stack("Metal1", "Metal3", x_drop, y_b)
+    wire("Metal3", [(x_drop, y_b), (x_b, y_b)], 0.5)
+    stack("Metal3", "TopMetal2", x_b, y_b, 2, 2)
     ports["b"] = (x_b, y_b - 1.0, 2.0)
 
     # R_b from vref to f
-    rb = Placed("rppd", {"w": um(RB[0]), "l": um(RB[1]), "b": "0"}, x_l - 14.2, y_vref + 1.0)
+    x_f = x_l - 8.0
+    rb = Placed("rppd", {"w": um(RB[0]), "l": um(RB[1]), "b": "0"}, x_f - RB[0] / 2, y_vref + 1.0)
     rb_bottom, rb_top = rb.pins("Metal1")
-    x_f = snap(rb_bottom.center().x)
     stack("Metal1", "Metal3", x_f, y_vref)
     rect("Metal1", x_f - 0.35, y_vref, x_f + 0.35, rb_bottom.top)
     y_f = snap(rb_top.top + 1.5)
@@ -341,14 +358,13 @@ def stage(mirror, x_left, y_ce, y_vref, y_switch):
     # C_d beside C_cb, down to the DAC row
     cd_size = STAGE["cd"]
     cd_x = snap(ccb.box.right + 1.0 + 0.6)
-    cd_y = snap(y_vref + 2.0 + 0.6)
+    cd_y = snap(y_ce - 1.9)
     cd = Placed("cmim", {"w": um(cd_size), "l": um(cd_size)}, cd_x, cd_y)
     rect("TopMetal1", x_vcas - 1.0, y_g - 1.0, cd_x + 1.0, y_g + 1.0)
 
-    # vcas: the plate's own TopMetal1 carried above the MIM to a TopVia2
+    # vcas up from the plate
     x_vcas_port = snap(cd_x + cd_size / 2)
-    y_via = snap(cd_y + cd_size + 2.0)
-    rect("TopMetal1", x_vcas_port - 1.5, cd_y + cd_size - 1.0, x_vcas_port + 1.5, y_via + 1.0)
+    y_via = snap(cd_y + cd_size - 2.0)
     rect("TopVia2", x_vcas_port - 0.45, y_via - 0.45, x_vcas_port + 0.45, y_via + 0.45)
     ports["vcas"] = (x_vcas_port, y_via - 1.0, 2.0)
 
@@ -364,7 +380,7 @@ def stage(mirror, x_left, y_ce, y_vref, y_switch):
     rect("Metal2", qm.emitter.right - 0.2, qm.emitter.bottom, x_gnd + 0.35, qm.emitter.top)
     stack("Metal2", "Metal4", x_gnd, qm.emitter.center().y)
 
-    return ports, cd.box.right, max(ccb.box.top, y_via + 1.0), x_vref, x_gnd
+    return ports, cd.box.right, max(ccb.box.top, cd.box.top), x_vref, x_gnd
 
 
 #---------------------------------------------------------------
@@ -453,7 +469,7 @@ def build():
         label(f"trim{bit}", x, 0.0, "bottom")
 
     # top ports on TopMetal2
-    y_top = snap(max(tops) + 3.0)
+    y_top = snap(max(tops) + 2.0)
     for name, (x, y, width) in ports.items():
         rect("TopMetal2", x - width / 2, y, x + width / 2, y_top)
         label(name, x, y_top, "top")
