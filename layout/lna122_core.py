@@ -20,12 +20,11 @@ STAGE = {
     "rd":      (2.0, 4.0),             # R_d rsil, w l
     "cd":      34.0,                   # C_d cap_cmim, w = l
 }
+# mirror diode Nx, R_m rppd (w l), DAC unit Nx, unit rppd (w l), switch (w l fingers),
+# units per code bit 0 1 2
 MIRROR = {
-    # weight: units per code bit 0, 1, 2
-    1: {"diode_nx": 1, "rm": (1.0, 2.6), "unit_nx": 1, "unit_r": (1.0, 15.0),
-        "switch": (40.0, 0.13, 8), "units": (1, 2, 4)},
-    3: {"diode_nx": 1, "rm": (1.0, 2.6), "unit_nx": 1, "unit_r": (2.0, 4.8),
-        "switch": (40.0, 0.13, 8), "units": (1, 2, 4)},
+    1: {"diode_nx": 1, "rm": (1.0, 2.6), "unit_nx": 1, "unit_r": (1.0, 15.0), "switch": (40.0, 0.13, 8), "units": (1, 2, 4)},
+    3: {"diode_nx": 1, "rm": (1.0, 2.6), "unit_nx": 1, "unit_r": (2.0,  4.8), "switch": (40.0, 0.13, 8), "units": (1, 2, 4)},
 }
 RB = (4.0, 2.6)                        # R_b1, R_b3 rppd, w l
 RC = (6.0, 4.0)                        # R_c1, R_c2 rsil, w l
@@ -156,14 +155,14 @@ def switch(width, length, fingers, x, y, dummy):
     device = Placed("nmos", switch_params(width, length, fingers), x, y)
     strips, gates = device.boxes("Metal1"), device.boxes("GatPoly")
     drains, sources = strips[1::2], strips[0::2]
-    top = strips[0].top
+    upper = strips[0].top
 
     # drains
     for strip in drains:
         middle = strip.center().x
-        rect("Metal1", middle - 0.105, top - 0.5, middle + 0.105, top - 0.11)
-        stack("Metal1", "Metal2", middle, top - 0.305)
-    drain = rect("Metal2", drains[0].center().x - 0.145, top - 0.5, drains[-1].center().x + 0.145, top - 0.11)
+        rect("Metal1", middle - 0.105, upper - 0.5, middle + 0.105, upper - 0.11)
+        stack("Metal1", "Metal2", middle, upper - 0.305)
+    drain = rect("Metal2", drains[0].center().x - 0.145, upper - 0.5, drains[-1].center().x + 0.145, upper - 0.11)
 
     # sources, joined by the row's ground bar
     for strip in sources:
@@ -180,8 +179,8 @@ def switch(width, length, fingers, x, y, dummy):
     rect("Metal1", middle - 0.2, y - 1.3, middle + 0.2, y - 0.45)
     stack("Metal1", "Metal2", middle, y - 1.1)
     if dummy:
-        rect("Metal2", x - 0.6, y + 0.11, x - 0.3, top - 0.11)
-        rect("Metal2", x - 0.6, top - 0.5, drains[0].left, top - 0.11)
+        rect("Metal2", x - 0.6, y + 0.11, x - 0.3, upper - 0.11)
+        rect("Metal2", x - 0.6, upper - 0.5, drains[0].left, upper - 0.11)
         wire("Metal2", [(middle, y - 1.1), (middle, y + 0.3)], 0.3)
     return device, drain, middle
 
@@ -196,6 +195,7 @@ def dac_row(mirror, x0, y_switch, trim_buses, y_tap):
     order = [None] + bit_order(size["units"]) + [None]
     y_res, y_npn, y_vref = row_levels(mirror, y_switch)
     straps, gates = [], []
+    # Every terminal of a dummy goes to gnd, so LVS drops it as a shorted device.
     for slot, bit in enumerate(order):
         dummy = bit is None
         left = x0 + slot * pitch
@@ -228,7 +228,7 @@ def dac_row(mirror, x0, y_switch, trim_buses, y_tap):
         rect("Metal2", middle - 0.3, drain.bottom, middle + 0.3, bottom.center().y + 0.1)
         if dummy:
             rect("Metal2", middle - 0.3, drain.bottom, middle + 0.3, device.emitter.bottom + 0.1)
-        if not dummy:
+        else:
             y_bus = trim_buses[bit]
             gates.append(gate)
             wire("Metal2", [(gate, y_switch - 1.1), (gate, y_bus)], 0.3)
@@ -322,7 +322,6 @@ def stage(mirror, x_left, y_ce, y_vref, y_switch):
 
     # C_cb against Q_cb, its plate lead turned down to R_g
     ccb_size = STAGE["ccb"]
-    half = ccb_size / 2
     ring = 5.63
     ccb_left = cb.box.right
     ccb_bottom = snap(cb.base.center().y + 1.6)
@@ -355,7 +354,7 @@ def stage(mirror, x_left, y_ce, y_vref, y_switch):
     rect("Metal1", rd_right.left, y_g - 0.3, x_vcas, y_g + 0.3)
     stack("Metal1", "TopMetal1", x_vcas, y_g, 2, 2)
 
-    # C_d beside C_cb, down to the DAC row
+    # C_d beside C_cb, down to the stage row's foot
     cd_size = STAGE["cd"]
     cd_x = snap(ccb.box.right + 1.0 + 0.6)
     cd_y = snap(y_ce - 1.9)
@@ -473,10 +472,9 @@ def build():
     for name, (x, y, width) in ports.items():
         rect("TopMetal2", x - width / 2, y, x + width / 2, y_top)
         label(name, x, y_top, "top")
-    return x_right, y_top
 
 
-x_right, y_top = build()
+build()
 gds = globals().get("gds", "build/gds/lna122_core.gds")
 os.makedirs(os.path.dirname(gds) or ".", exist_ok=True)
 layout.write(gds)
