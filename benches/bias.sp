@@ -3,21 +3,41 @@ lna122 bias bench
 * bias.sp               headroom of Q1-Q4 at one code
 *---------------------------------------------------------------
 .param code={code}
-.include benches/lna122_fixture.spice
+.include cells/lna122_core.spice
+.include cells/lna122_net.spice
+.include cells/lna122_tline.spice
+.include cells/lna122_casbias.spice
+Vcc vcc 0 {vdd}
+
+* PTAT references and code pins, as in the fixture
+.param i01=1.300m i02=1.775m vhead=0.3
+Bp1 vcc iptat1 I = {i01}*(temper+273.15)/300.15*min(1, max(0, v(vcc,iptat1)/{vhead}))
+Bp2 vcc iptat2 I = {i02}*(temper+273.15)/300.15*min(1, max(0, v(vcc,iptat2)/{vhead}))
+Vt2 trim2 0 {vdig*floor(code/4)}
+Vt1 trim1 0 {vdig*(floor(code/2)-2*floor(code/4))}
+Vt0 trim0 0 {vdig*(code-2*floor(code/2))}
+
+* The top level of cells/lna122.spice, laid out in the deck: signoff renames the probes of inner
+* nodes only for a cell instantiated here, and the core is drawn.
+Xcore  b1 b3 c2 c4 e1 e3 f1 f3 l1 l2 vcas1 vcas2 iptat1 iptat2 trim2 trim1 trim0 vcc 0  lna122_core
+Xin    rfin b1 f1 e1 0       lna122_net_in
+Xis    c2 l1 b3 f3 e3 0      lna122_net_is
+Xout   c4 l2 rfout 0         lna122_net_out
+Xcas   vcas1 vcas2 vcc 0     lna122_casbias
 Vp1 rfin 0 0
 Rl rfout 0 50
 .control
 op
-let x1 = v(xdut.xcore.xs1.x)
-let x3 = v(xdut.xcore.xs3.x)
-let vce1 = x1 - v(xdut.e1)
-let vce2 = v(xdut.c2) - x1
-let vce3 = x3 - v(xdut.e3)
-let vce4 = v(xdut.c4) - x3
-let vcb1 = x1 - v(xdut.b1)
-let vcb2 = v(xdut.c2) - v(xdut.xcore.xs1.xcb.bcb)
-let vcb3 = x3 - v(xdut.b3)
-let vcb4 = v(xdut.c4) - v(xdut.xcore.xs3.xcb.bcb)
+let x1 = v(xcore.xs1.x)
+let x3 = v(xcore.xs3.x)
+let vce1 = x1 - v(e1)
+let vce2 = v(c2) - x1
+let vce3 = x3 - v(e3)
+let vce4 = v(c4) - x3
+let vcb1 = x1 - v(b1)
+let vcb2 = v(c2) - v(xcore.xs1.xcb.bcb)
+let vcb3 = x3 - v(b3)
+let vcb4 = v(c4) - v(xcore.xs3.xcb.bcb)
 let vce_max = vecmax(vce1)
 if vce2 > vce_max
   let vce_max = vce2
