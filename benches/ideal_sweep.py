@@ -24,6 +24,9 @@ BENCHES = ("ideal", "trim")
 RUN = re.compile(r"^(?P<corner>[a-z]+)_temp_(?P<temp>-?[\d.]+)_vdd_(?P<vdd>[\d.]+)_sample_(?P<n>\d+)$")
 
 
+NETLISTS = set()
+
+
 def signoff_sim(bench, corner):
     out = OUT / f"{bench}_{corner}"
     command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "-j", str(CORES),
@@ -38,6 +41,7 @@ def signoff_sim(bench, corner):
     if done.returncode not in allowed:
         raise SystemExit(f"ideal-spread: {' '.join(command)} failed (exit {done.returncode}); "
                          f"see {OUT / (bench + '_' + corner + '.log')}")
+    NETLISTS.add("schematic" if "Schematic of" in done.stdout else "extracted core")
     return out / "spec" / bench
 
 
@@ -80,7 +84,7 @@ def main():
                              f"bench and {other} dB in the trim bench: not the same draw")
 
     lines = [f"S21 at 122 GHz over {', '.join(CORNERS)}, {' and '.join(f'{v:g}' for v in VDDS)} V "
-             f"and {SAMPLES} samples (seeds 1 to {SAMPLES}), schematic", "",
+             f"and {SAMPLES} samples (seeds 1 to {SAMPLES}), {' and '.join(sorted(NETLISTS))}", "",
              f"{'temp':>6}  {'search':<8}{'lowest':>9}{'highest':>9}{'spread':>9}   lowest at"]
     for temp in TEMPS:
         for bench in BENCHES:

@@ -11,8 +11,8 @@ Xs1   b1 c2 e1 vcas1 gnd  lna122_stage                 ; low-noise stage, 5.5 mA
 Xs3   b3 c4 e3 vcas2 gnd  lna122_stage                 ; gain stage, 7.5 mA at code 0
 
 * mirrors; lrb must be R_b's length
-Xm1   iptat1 trim2 trim1 trim0 gnd  lna122_bias  wu=1e-6 lu=15e-6  lrb=2.6e-6   ; -19 % at code 7 (S11)
-Xm3   iptat2 trim2 trim1 trim0 gnd  lna122_bias  nu=2 wu=2.5e-6 lu=0.5e-6 lrb=2.6e-6  ; area ratio, about 1/(1+1.5 code)
+Xm1   iptat1 trim2 trim1 trim0 gnd  lna122_bias  wu=1e-6 lu=2e-6 lrb=2.6e-6           ; linear, bounded by S11 at fast
+Xm3   iptat2 trim2 trim1 trim0 gnd  lna122_bias  nu=1 wu=10e-6 lu=0.5e-6 lrb=2.6e-6  ; area ratio, about 1/(1+code)
 
 * bias decoupling
 XRb1  iptat1 f1  gnd  rppd  w=4e-6 l=2.6e-6 b=0        ; 190 ohm, I_B drop cancelled by R_m

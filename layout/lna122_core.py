@@ -23,8 +23,8 @@ STAGE = {
 # mirror diode Nx, R_m rppd (w l), DAC unit Nx, unit rppd (w l), switch (w l fingers),
 # units per code bit 0 1 2
 MIRROR = {
-    1: {"diode_nx": 1, "rm": (1.0, 2.6), "unit_nx": 1, "unit_r": (1.0, 15.0), "switch": (40.0, 0.13, 8), "units": (1, 2, 4)},
-    3: {"diode_nx": 1, "rm": (1.0, 2.6), "unit_nx": 1, "unit_r": (2.0,  4.8), "switch": (40.0, 0.13, 8), "units": (1, 2, 4)},
+    1: {"diode_nx": 1, "rm": (1.0, 2.6), "unit_nx": 1, "unit_r": (1.0,  2.0), "switch": (40.0, 0.13, 8), "units": (1, 2, 4)},
+    3: {"diode_nx": 1, "rm": (1.0, 2.6), "unit_nx": 1, "unit_r": (10.0, 0.5), "switch": (40.0, 0.13, 8), "units": (1, 2, 4)},
 }
 RB = (4.0, 2.6)                        # R_b1, R_b3 rppd, w l
 RC = (6.0, 4.0)                        # R_c1, R_c2 rsil, w l
