@@ -37,7 +37,8 @@ recentre: venv
 	$(PY) benches/recentre.py
 
 # shortest benches where the corners cross; results in build/crossings
-crossings: venv
+crossings: venv layout
+	signoff extract signoff/lna122_core.toml
 	$(PY) benches/crossings.py
 
 # trim window at slow, tt and fast, and the table made from it

@@ -3,7 +3,7 @@
 #---------------------------------------------------------------
 """make crossings: the LNA at codes 0 and 7 where the specification's ranges cross.
 
-Each case prints S21, worst S11 over 122-123 GHz and NF at 122 GHz, the least mu over 1-300 GHz,
+The core is the extracted one (signoff extract signoff/lna122_core.toml). Each case prints S21, worst S11 over 122-123 GHz and NF at 122 GHz, the least mu over 1-300 GHz,
 and the headroom of Q1-Q4. Results go to build/crossings/results.txt."""
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -13,6 +13,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from model import rfx, spicerun  # noqa: E402
 from benches.corners import header, write_spiceinit  # noqa: E402
+from benches.lna122_bench import fixture, levels_above_core  # noqa: E402
 
 OUT = ROOT / "build/crossings"
 
@@ -24,12 +25,12 @@ CASES = {"slow_cold":            ("slow", -40, 2.375),
          "hbt_slow_rc_fast":     ("hbt_slow_rc_fast", 27, 2.5),
          "hbt_slow_rc_fast_hot": ("hbt_slow_rc_fast", 85, 2.375)}
 CODES = (0, 7)
-FIXTURE = (ROOT / "benches/lna122_fixture.spice").read_text().replace(".include cells/", f".include {ROOT}/cells/")
+EXTRACTED = ROOT / "build/extracted/lna122_core.spice"
 
 HEADROOM = """\
 op
-let x1 = v(xdut.xcore.xs1.x)
-let x3 = v(xdut.xcore.xs3.x)
+let x1 = v(xdut.xcore.xs1_x)
+let x3 = v(xdut.xcore.xs3_x)
 let vce = vector(4)
 let vce[0] = x1 - v(xdut.e1)
 let vce[1] = v(xdut.c2) - x1
@@ -37,9 +38,9 @@ let vce[2] = x3 - v(xdut.e3)
 let vce[3] = v(xdut.c4) - x3
 let vcb = vector(4)
 let vcb[0] = x1 - v(xdut.b1)
-let vcb[1] = v(xdut.c2) - v(xdut.xcore.xs1.xcb.bcb)
+let vcb[1] = v(xdut.c2) - v(xdut.xcore.xs1_xcb_bcb)
 let vcb[2] = x3 - v(xdut.b3)
-let vcb[3] = v(xdut.c4) - v(xdut.xcore.xs3.xcb.bcb)
+let vcb[3] = v(xdut.c4) - v(xdut.xcore.xs3_xcb_bcb)
 let vce_max = vecmax(vce)
 let vcb_min = vecmin(vcb)
 echo "vce_max = $&vce_max"
@@ -53,7 +54,7 @@ def run_case(env, name, code):
     folder = OUT / f"{name}_c{code}"
     folder.mkdir(parents=True, exist_ok=True)
     deck = "\n".join([header(corner, temp, vdd), f".param code={code}",
-                      FIXTURE,
+                      f".include {EXTRACTED}", levels_above_core(), fixture(),
                       "Vp1 rfin 0 dc 0 ac 1 portnum 1 z0 50", "Vp2 rfout 0 dc 0 ac 1 portnum 2 z0 50",
                       ".control", HEADROOM,
                       "sp lin 11 122e9 123e9", "wrdata band.txt s_1_1 s_2_1 s_1_2 s_2_2",
@@ -71,6 +72,8 @@ def run_case(env, name, code):
 
 
 def main():
+    if not EXTRACTED.exists():
+        raise SystemExit(f"crossings: no extracted core at {EXTRACTED}")
     OUT.mkdir(parents=True, exist_ok=True)
     env = write_spiceinit(OUT)
     jobs = [(name, code) for name in CASES for code in CODES]

@@ -53,23 +53,25 @@ so in the last column and stands in ``signoff/pending``.
      - With vcas tracking vcc, the CE's VCE reaches 1.57 V at fast, 85 C, 2.625 V.
      - high
      - vcas from two diodes and rppd referenced to gnd.
-     - ``vce_max`` (1.42 V worst) and ``vcb_min`` (0.18 V worst) rows at codes 0 and 7, every corner.
+     - ``vce_max`` (1.43 V worst) and ``vcb_min`` (0.18 V worst) rows at codes 0 and 7, every corner;
+       ``make crossings`` (0.07 V at HBT slow with fast passives, 85 C). Planted fault
+       ``casbias_feed_from_vcc`` is caught by ``vce_max``.
    * - R7
      - The trim range is smaller than the process spread, and a clamped search says nothing.
      - high
      - The trim bench prints ``clamped``; a project row holds clamped = 0.
-     - ``trim_clamped`` row at tt, slow and fast with ten samples, unmet for 7 of 30 samples and
-       pending (``make ideal-spread``).
+     - ``trim_clamped`` row at tt, slow and fast with ten samples, unmet for 6 of 30 samples and
+       pending (signoff run, extracted core).
    * - R8
      - 10 dB per stage is a ceiling, not a plan.
      - medium
      - 8 dB per stage budgeted; 11.5 dB worst corner before trim as the target.
-     - ``s21`` row: 10.4 dB at slow, 85 C. No one-stage bench yet.
+     - ``s21`` row: 10.77 dB at slow, 85 C on the extracted core. No one-stage bench was built.
    * - R9
      - S11 reaches -7 dB at the extremes as Q1's input capacitance moves with trim and temperature.
      - medium
      - Narrow trim range on stage 1; emitter return line TL_E1.
-     - ``s11`` row: -9.1 dB at fast, -40 C.
+     - ``s11`` row: -9.24 dB at fast, -40 C on the extracted core.
    * - R10
      - A failed operating point or measure inside a command bench was invisible.
      - high
@@ -84,19 +86,20 @@ so in the last column and stands in ``signoff/pending``.
      - The eight codes move S21 by 1.3 dB against 10.4 dB from slow to fast at 27 C.
      - high
      - Both stages follow the code; a window of at least the process spread plus 1 dB.
-     - ``make window`` (window bench at slow, tt and fast): depth 9.2, 10.4 and 12.0 dB against
-       9.8 dB from slow to fast at code 0; ``trim_clamped`` and the spread goals pending.
+     - ``make window`` on the extracted core: depth 9.9, 10.8 and 12.2 dB at slow, tt and fast
+       against 10.5 dB from slow to fast at code 0; ``trim_clamped`` and the spread goals pending.
    * - R13
      - S21 peaks at 105 to 115 GHz, below the band.
      - high
      - Networks re-centred with lower Q; peak within 118 to 130 GHz.
-     - ``peak_ghz`` and ``slope`` rows from the stability sweep, both pending: 101 to 111 GHz and
-       -0.22 to -0.24 dB/GHz (``signoff sim`` of the stability bench at each corner). Fix not built yet.
+     - Networks re-sized by ``make recentre``. ``peak_ghz`` and ``slope`` rows, both pending: peaks
+       at 116.7 to 129.8 GHz, slope -0.214 dB/GHz at slow, code 0 (signoff run, extracted core).
    * - R14
      - mu has 4 % margin at 1 GHz and 250 to 270 GHz.
      - medium
      - mu at least 1.1 on the schematic as the target.
-     - ``mu`` row prints ``mu_min_at_ghz``; 1.037 at fast, -40 C, below the 1.1 target.
+     - ``mu`` row prints ``mu_min_at_ghz``; 1.040 at fast, -40 C, 1 GHz on the extracted core,
+       below the 1.1 target. At 1 GHz mu is about 1/\|S22\|, set by the output's DC block and R_c.
    * - R15
      - Port mu cannot see a loop closed between the stages.
      - high
@@ -114,12 +117,14 @@ so in the last column and stands in ``signoff/pending``.
      - A model row with only a maximum passes a model that reads 4 dB low.
      - medium
      - gain_error_db is the absolute difference.
-     - Not built yet: ``model-bench`` in pending.
+     - Not built yet: ``model-bench`` in pending; the locked row's description says absolute.
    * - R18
      - The core's schematic has no wire loads and the switches no junction areas.
      - medium
      - A few fF on each RF node until the core is drawn; junction areas on the switches.
-     - Not built yet.
+     - Wire loads (2 to 4 fF) were in the stage until the core was drawn, and are gone now that
+       every RF bench simulates the extracted core. The kit's sg13_lv_nmos computes its junction
+       areas when none are given, and the extracted switches carry drawn ones.
    * - R19
      - The power bench starts from the operating point, so start-up is never seen.
      - medium
@@ -130,30 +135,33 @@ so in the last column and stands in ``signoff/pending``.
      - Mismatch spreads the trimmed gain at slow, 85 C, 2.375 V from 9.4 to 10.7 dB.
      - high
      - Window margin for mismatch; the dominant mismatch found and enlarged.
-     - ``spread_hot_lo``: 9.4 dB, 4 of 60 values under 10 dB. Fix not built yet.
+     - ``spread_hot_lo``: 10.48 dB lowest of 60 values (signoff run, extracted core). The dominant
+       mismatch is the kit's 10 % area draw of every npn13G2, which no size averages out.
    * - R21
      - Three bits cannot cover an 11.4 dB window in 1 dB steps.
      - medium
      - Depth at least the process spread plus 1 dB, steps as the DAC's law gives them.
-     - ``make window`` prints depth and largest step: fast depth 11.97 dB against 11.94 dB needed
-       with mismatch, largest step 1.98 dB (fast).
+     - ``make window`` prints depth and largest step: fast depth 12.15 dB against 14.36 dB needed
+       with the samples, largest step 1.84 dB (fast), extracted core. Attempt 3 in doc/attempts.
    * - R22
      - Trimming stage 1 deep breaks S11 at fast, -40 C.
      - medium
      - Depth from stage 2 with DAC units larger than its mirror diode.
-     - ``s11`` row at every corner. Fix not built yet.
+     - Stage 2's units take most of the depth by area ratio; ``s11`` row at every corner: -9.24 dB
+       worst at fast, -40 C, code 7 (signoff run, extracted core).
    * - R23
      - The spread budget does not close with three bits.
      - medium
      - Analysis in the design note, three recorded attempts, goals pending with best figures.
-     - Spread goals pending: 3.01 dB at -40 C and 3.80 dB at 85 C with the table, 2.91 and 2.66 dB
-       with an ideal per-die search (``make ideal-spread``).
+     - Spread goals pending after three attempts (doc/attempts): 3.91 dB at -40 C and 3.82 dB at
+       85 C on the extracted core, best 3.01 and 3.80 dB on the schematic (attempt 2); the design
+       note's section 5.3 gives the measured terms.
    * - R24
      - No choice of G_t gives the slow die its gain at 85 C.
      - high
      - A gain row on the RF design: slow, 85 C, 2.375 V, code 0, lowest of ten samples at least 10.5 dB.
-     - ``slow_die`` row (gain bench), pending: 9.07 dB lowest of ten samples (``signoff sim`` of the
-       gain bench at slow). Fix not built yet.
+     - ``slow_die`` row (gain bench), pending: 10.45 dB lowest of ten samples on the extracted core
+       (signoff run), up from 9.07 dB before the networks were re-centred.
    * - R25
      - The clamped flag marks good dies at the ends of the table.
      - low

@@ -30,25 +30,29 @@ cascode-base network sit outside it.
 
 ## 2. Results
 
-The figures below come from `signoff run signoff/lna122.toml` on 2026-12-22, with the core simulated
-from its schematic (it is not drawn yet). Worst values are taken over the tt, slow and fast corners
-and over -40, 27 and 85 C, at the code that the trim search picks at 27 C.
+The figures below come from `signoff run signoff/lna122.toml` on 2026-12-22 at commit 2a12c46,
+with the drawn core extracted (capacitance only) in every RF bench. Worst values are taken
+over the tt, slow and fast corners and over -40, 27 and 85 C, at the code that the trim table picks
+from one gain measured at 27 C, 2.5 V and code 3.
 
 | figure | limit | worst | where | source |
 |---|---|---|---|---|
-| S21 at 122 GHz after trim | at least 10 dB | 10.4 dB | slow, 85 C | schematic |
-| S21 at 122 GHz, typical corner | at least 10 dB | 18.5 dB | tt, 27 C | schematic |
-| noise figure at 122 GHz | at most 10 dB | 8.9 dB | slow, 85 C | schematic |
-| S11 over 122 to 123 GHz | at most -8 dB | -9.1 dB | fast, -40 C | schematic |
-| stability factor mu, 1 to 300 GHz, every code | above 1 | 1.037 | fast, -40 C | schematic |
-| power at the typical corner, every code | at most 45 mW | 40.4 mW | code 0 | schematic |
-| gain spread at -40 C after trim | at most 2 dB | 10.5 dB | | schematic |
-| gain spread at 85 C after trim | at most 2 dB | 11.5 dB | | schematic |
-| voltage gain into the mixer input | none | 9.5 to 26.4 dB | | schematic |
+| S21 at 122 GHz after trim | at least 10 dB | 10.77 dB | slow, 85 C, code 1 | extracted |
+| S21 at 122 GHz after trim, typical corner | at least 10 dB | 12.87 dB | tt, 27 C, code 5 | extracted |
+| noise figure at 122 GHz | at most 10 dB | 9.68 dB | slow, 85 C | extracted |
+| S11 over 122 to 123 GHz | at most -8 dB | -9.24 dB | fast, -40 C | extracted |
+| stability factor mu, 1 to 300 GHz, every code | above 1 | 1.040 | fast, -40 C, 1 GHz | extracted |
+| power at the typical corner, every code | at most 45 mW | 40.45 mW | code 0 | extracted |
+| gain spread at -40 C after trim | at most 2 dB | 3.91 dB | | extracted |
+| gain spread at 85 C after trim | at most 2 dB | 3.82 dB | | extracted |
+| voltage gain into the mixer input after trim | none | 12.3 to 18.8 dB | | extracted |
 | model gain against the transistors | within 1 dB | not built | | |
 
-The gain-spread rows are unmet: the eight codes move S21 by 1.3 dB, while the HBT corner alone moves it
-by about 10 dB. Every unmet figure and unbuilt part is listed in `signoff/pending`, which CI prints.
+Before trim, S21 at 27 C and code 0 is 14.62, 20.37 and 25.16 dB at slow, tt and fast
+(`make window`, extracted). The gain-spread goals are unmet after three recorded attempts
+(doc/attempts), and the noise figure's stretch goal of 8 dB and the S11 stretch goal of -12 dB are
+missed at slow, 85 C and fast, -40 C. Every unmet figure and unbuilt part is listed in
+`signoff/pending`, which CI prints.
 
 ## 3. Use
 
@@ -66,6 +70,9 @@ Longer sweeps are make targets whose results are written under `build/`, as the 
 | `make window` | S21 at 122 GHz against the trim code at 27 C and 2.5 V, at slow, tt and fast, each once without mismatch and with ten samples |
 | `make trim-table` | `model/trim_table.toml`, the one trim table, from the window sweeps of all three corners |
 | `make ideal-spread` | the gain spread of the spread rows' samples with the table and with an ideal per-die search |
+| `make recentre` | the networks' line sizes by a Nelder-Mead search (about 15 minutes) |
+| `make crossings` | the extracted core at codes 0 and 7 where the corners of process, supply and temperature cross |
+| `make layout`, `make layout-png` | the drawn core's GDS under build/gds, and its picture in doc/ |
 
 The project needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT` and the sign-off command
 `signoff`, which judges every row of the specification. Only a run whose last line is SIGNOFF PASS is

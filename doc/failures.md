@@ -22,3 +22,31 @@ slope, where the HBT corner moves it most. Cause: the networks were sized for th
 `make sim` stopped with "no such plot named noise1". Cause: ngspice numbers plots in the order that
 analyses make them, and after a multi-point noise analysis the current plot is the integrated noise.
 Fix: the deck selects the spectral plot with `setplot previous`.
+
+## 4. The first layout lost 1.3 dB
+
+The extracted core gave 1.3 dB less S21 at tt than the schematic with its wire-load estimates. Cause:
+0.74 fF of coupling between the parallel base and collector port lines of each stage, which feeds the
+output back to the input. Fix: each stage's port channel runs base, feed, emitter, so the AC-grounded
+feed line screens the base. The loss is now 0.37 dB.
+
+## 5. Extraction dropped the DAC units' selft=0
+
+The off DAC units carry no current, and the schematic gave them selft=0 because self-heating stalls
+at zero current. The extracted netlist carries no instance parameters, so at slow, 85 C the trim
+bench's operating point failed dynamic gmin stepping and the command stopped. Fix: stage 2's units
+were re-sized (attempt 3 of the spread), after which every corner converges on the extracted core;
+the convergence rests on ngspice's gmin stepping, and the units keep selft=0 in the schematic only.
+
+## 6. The slow die's peak fell below 118 GHz on the extracted core
+
+The slow die peaked at 118 GHz on the schematic and at 116.7 GHz extracted, and its slope at 122 GHz
+fell to -0.21 dB/GHz. Cause: the drawn wiring adds capacitance at every RF node, about what the
+removed wire-load estimates had carried but placed differently. Fix: open. Moving the peak up moves
+the fast die at code 7 above 130 GHz, so both rows cannot hold together.
+
+## 7. Every DAC row failed the core's current row
+
+The core's own row bounded each stage's current at codes 0 and 7 by 2 to 10 mA. With the area-ratio
+DAC, stage 2 runs 0.87 mA at code 7 at slow, by design. Fix: the row holds code 0, where the 10 mA
+bound keeps the drop in R_c within 60 mV.
