@@ -10,7 +10,7 @@ lna122 bias bench
 Vcc vcc 0 {vdd}
 
 * PTAT references and code pins, as in the fixture
-.param i01=1.300m i02=1.775m vhead=0.3
+.param i01=1.500m i02=1.775m vhead=0.3
 Bp1 vcc iptat1 I = {i01}*(temper+273.15)/300.15*min(1, max(0, v(vcc,iptat1)/{vhead}))
 Bp2 vcc iptat2 I = {i02}*(temper+273.15)/300.15*min(1, max(0, v(vcc,iptat2)/{vhead}))
 Vt2 trim2 0 {vdig*floor(code/4)}

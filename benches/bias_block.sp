@@ -6,7 +6,7 @@ lna122 bias block bench
 .include cells/lna122_casbias.spice
 .param code=0
 * I0 of each PTAT reference: the current at 300.15 K (27 C), set for 5.5 mA and 7.5 mA at code 0.
-.param i01=1.30e-3 i02=1.775e-3
+.param i01=1.50e-3 i02=1.775e-3
 Vcc vcc 0 {vdd}
 Vt2 trim2 0 {vdig*floor(code/4)}
 Vt1 trim1 0 {vdig*(floor(code/2)-2*floor(code/4))}

@@ -8,7 +8,7 @@ lna122 core bias bench
 Vcc vcc 0 {vdd}
 
 * PTAT references, as the fixture sets them
-.param i01=1.300m i02=1.775m
+.param i01=1.500m i02=1.775m
 Bp1 vcc iptat1 I = {i01}*(temper+273.15)/300.15
 Bp2 vcc iptat2 I = {i02}*(temper+273.15)/300.15
 
