@@ -5,7 +5,7 @@ lna122 bias block bench
 .include cells/lna122_bias.spice
 .include cells/lna122_casbias.spice
 .param code=0
-* I0 of each PTAT reference: the current at 300.15 K (27 C), set for 5.5 mA and 7.5 mA at code 0.
+* I0 of each PTAT reference: the current at 300.15 K (27 C), set for 6.3 mA and 7.4 mA at code 0.
 .param i01=1.50e-3 i02=1.775e-3
 Vcc vcc 0 {vdd}
 Vt2 trim2 0 {vdig*floor(code/4)}

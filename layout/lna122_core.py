@@ -21,10 +21,10 @@ STAGE = {
     "cd":      34.0,                   # C_d cap_cmim, w = l
 }
 # mirror diode Nx, R_m rppd (w l), DAC unit Nx, unit rppd (w l), switch (w l fingers),
-# units per code bit 0 1 2
+# bleed rhigh (w l), units per code bit 0 1 2
 MIRROR = {
-    1: {"diode_nx": 1, "rm": (1.0, 2.6), "unit_nx": 1, "unit_r": (1.0,  2.0), "switch": (40.0, 0.13, 8), "units": (1, 2, 4)},
-    3: {"diode_nx": 1, "rm": (1.0, 2.6), "unit_nx": 1, "unit_r": (10.0, 0.5), "switch": (40.0, 0.13, 8), "units": (1, 2, 4)},
+    1: {"diode_nx": 1, "rm": (1.0, 2.6), "unit_nx": 1, "unit_r": (1.0,  2.0), "switch": (40.0, 0.13, 8), "bleed": (0.5, 6.0), "units": (1, 2, 4)},
+    3: {"diode_nx": 1, "rm": (1.0, 2.6), "unit_nx": 1, "unit_r": (10.0, 0.5), "switch": (40.0, 0.13, 8), "bleed": (0.5, 6.0), "units": (1, 2, 4)},
 }
 RB = (4.0, 2.6)                        # R_b1, R_b3 rppd, w l
 RC = (6.0, 4.0)                        # R_c1, R_c2 rsil, w l
@@ -191,7 +191,8 @@ def dac_row(mirror, x0, y_switch, trim_buses, y_tap):
     unit_nx, (r_width, r_length), (s_width, s_length, fingers) = size["unit_nx"], size["unit_r"], size["switch"]
     npn_width = 6.7 + 1.85 * (unit_nx - 1)
     switch_width = layout.create_cell("nmos", "SG13_dev", switch_params(s_width, s_length, fingers)).dbbox().width()
-    pitch = snap(max(npn_width, switch_width + 1.5, r_width + 2.0) + 1.0)
+    b_width, b_length = size["bleed"]
+    pitch = snap(max(npn_width, switch_width + 2.2 + b_width + 1.0, r_width + 2.0) + 1.0)
     order = [None] + bit_order(size["units"]) + [None]
     y_res, y_npn, y_vref = row_levels(mirror, y_switch)
     straps, gates = [], []
@@ -229,6 +230,15 @@ def dac_row(mirror, x0, y_switch, trim_buses, y_tap):
         if dummy:
             rect("Metal2", middle - 0.3, drain.bottom, middle + 0.3, device.emitter.bottom + 0.1)
         else:
+            # bleed beside the switch: an off unit keeps a few uA, so its self-heating never sits at zero current
+            x_bleed = snap(x_switch + switch_width + 1.2)
+            bleed = Placed("rhigh", {"w": um(b_width), "l": um(b_length), "b": "0"}, x_bleed, y_switch + 0.6)
+            low, high = bleed.pins("Metal1")
+            x_pin = snap(low.center().x)
+            stack("Metal1", "Metal2", x_pin, low.center().y)
+            stack("Metal1", "Metal2", x_pin, high.center().y)
+            wire("Metal2", [(x_pin, high.center().y), (x_pin, drain.center().y), (drain.right - 0.1, drain.center().y)], 0.39)
+
             y_bus = trim_buses[bit]
             gates.append(gate)
             wire("Metal2", [(gate, y_switch - 1.1), (gate, y_bus)], 0.3)
@@ -412,7 +422,7 @@ def row_levels(mirror, y_switch):
     """Heights of a DAC row: resistors, transistors and vref bus."""
     size = MIRROR[mirror]
     width, length, fingers = size["switch"]
-    y_res = snap(y_switch + width / fingers + 0.18 + 1.0 + 0.61)
+    y_res = snap(y_switch + max(width / fingers + 0.18, size["bleed"][1] + 1.2) + 1.0 + 0.61)
     y_npn = snap(y_res + size["unit_r"][1] + 0.61 + 1.0 + 3.33)
     return y_res, y_npn, snap(y_npn + 4.5)
 
