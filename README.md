@@ -30,26 +30,26 @@ cascode-base network sit outside it.
 
 ## 2. Results
 
-The figures below come from `signoff run signoff/lna122.toml` on 2026-12-22 at commit 2a12c46,
+The figures below come from `signoff run signoff/lna122.toml` on 2026-12-22 at commit c899486,
 with the drawn core extracted (capacitance only) in every RF bench. Worst values are taken
 over the tt, slow and fast corners and over -40, 27 and 85 C, at the code that the trim table picks
 from one gain measured at 27 C, 2.5 V and code 3.
 
 | figure | limit | worst | where | source |
 |---|---|---|---|---|
-| S21 at 122 GHz after trim | at least 10 dB | 10.77 dB | slow, 85 C, code 1 | extracted |
-| S21 at 122 GHz after trim, typical corner | at least 10 dB | 12.87 dB | tt, 27 C, code 5 | extracted |
-| noise figure at 122 GHz | at most 10 dB | 9.68 dB | slow, 85 C | extracted |
-| S11 over 122 to 123 GHz | at most -8 dB | -9.24 dB | fast, -40 C | extracted |
+| S21 at 122 GHz after trim | at least 10 dB | 10.93 dB | slow, 85 C, code 1 | extracted |
+| S21 at 122 GHz after trim, typical corner | at least 10 dB | 14.94 dB | tt, 27 C, code 4 | extracted |
+| noise figure at 122 GHz | at most 10 dB | 9.65 dB | slow, 85 C | extracted |
+| S11 over 122 to 123 GHz | at most -8 dB | -9.31 dB | fast, -40 C, code 7 | extracted |
 | stability factor mu, 1 to 300 GHz, every code | above 1 | 1.040 | fast, -40 C, 1 GHz | extracted |
-| power at the typical corner, every code | at most 45 mW | 40.45 mW | code 0 | extracted |
-| gain spread at -40 C after trim | at most 2 dB | 3.91 dB | | extracted |
-| gain spread at 85 C after trim | at most 2 dB | 3.82 dB | | extracted |
-| voltage gain into the mixer input after trim | none | 12.3 to 18.8 dB | | extracted |
+| power at the typical corner, every code | at most 45 mW | 41.72 mW | code 0 | extracted |
+| gain spread at -40 C after trim | at most 2 dB | 3.62 dB | | extracted |
+| gain spread at 85 C after trim | at most 2 dB | 2.59 dB | | extracted |
+| voltage gain into the mixer input after trim | none | 12.3 to 18.9 dB | | extracted |
 | model gain against the transistors | within 1 dB | not built | | |
 
-Before trim, S21 at 27 C and code 0 is 14.62, 20.37 and 25.16 dB at slow, tt and fast
-(`make window`, extracted). The gain-spread goals are unmet after three recorded attempts
+Before trim, S21 at 27 C and code 0 is 14.79, 20.54 and 25.29 dB at slow, tt and fast
+(`make window`, extracted). The gain-spread goals are unmet after four recorded attempts
 (doc/attempts), and the noise figure's stretch goal of 8 dB and the S11 stretch goal of -12 dB are
 missed at slow, 85 C and fast, -40 C. Every unmet figure and unbuilt part is listed in
 `signoff/pending`, which CI prints.

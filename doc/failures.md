@@ -32,11 +32,12 @@ feed line screens the base. The loss is now 0.37 dB.
 
 ## 5. Extraction dropped the DAC units' selft=0
 
-The off DAC units carry no current, and the schematic gave them selft=0 because self-heating stalls
-at zero current. The extracted netlist carries no instance parameters, so at slow, 85 C the trim
-bench's operating point failed dynamic gmin stepping and the command stopped. Fix: stage 2's units
-were re-sized (attempt 3 of the spread), after which every corner converges on the extracted core;
-the convergence rests on ngspice's gmin stepping, and the units keep selft=0 in the schematic only.
+The off DAC units carry no current, and the schematic gave them selft=0 because the npn13G2 model's
+self-heating stalls at zero current. The extracted netlist carries no instance parameters, so the off
+units' operating point was reached only through gmin stepping, and one mismatch sample at tt failed
+it outright. Fix: an 18 kohm rhigh bleed from every unit's switch node to ground keeps about 10 uA
+in an off unit, and the units keep their self-heating in the schematic too. The code-0 gain spread
+over the samples fell from 13.4 to 11.8 dB with it, so the stalled units had also moved the gain.
 
 ## 6. The slow die's peak fell below 118 GHz on the extracted core
 
