@@ -33,7 +33,8 @@ test: venv layout
 	@cat signoff/pending
 
 # line sizes of the networks by search (about 15 minutes); results in build/recentre
-recentre: venv
+recentre: venv layout
+	signoff extract signoff/lna122_core.toml
 	$(PY) benches/recentre.py
 
 # shortest benches where the corners cross; results in build/crossings

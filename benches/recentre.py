@@ -3,7 +3,7 @@
 #---------------------------------------------------------------
 """make recentre: a Nelder-Mead search over the networks' line lengths and DC blocks.
 
-Each point simulates the whole LNA at the cases below and scores the gain of the slow die at 85 C
+Each point simulates the whole LNA, with the extracted core, at the cases below and scores the gain of the slow die at 85 C
 against the peak, slope, match, stability and noise targets. The search starts from the sizes in
 cells/lna122_net.spice, stops after a fixed count of evaluations and prints the best sizes, which
 are copied into the cell by hand."""
@@ -23,6 +23,7 @@ from model import rfx, spicerun  # noqa: E402
 from benches.corners import header, write_spiceinit  # noqa: E402
 
 OUT = ROOT / "build/recentre"
+EXTRACTED = ROOT / "build/extracted/lna122_core.spice"
 EVALUATIONS = int(os.environ.get("RECENTRE_EVALUATIONS", "400"))
 WORKERS = 4
 ENV = None
@@ -96,6 +97,7 @@ def prepare(folder, sizes):
     folder.mkdir(parents=True, exist_ok=True)
     for cell in (ROOT / "cells").glob("*.spice"):
         shutil.copy(cell, folder / cell.name)
+    shutil.copy(EXTRACTED, folder / "lna122_core.spice")
     net = (ROOT / "cells/lna122_net.spice").read_text()
     (folder / "lna122_net.spice").write_text(write_sizes(net, sizes))
     fixture = (ROOT / "benches/lna122_fixture.spice").read_text()
@@ -123,6 +125,8 @@ def cost(figures):
 
 def main():
     global ENV
+    if not EXTRACTED.exists():
+        raise SystemExit(f"recentre: no extracted core at {EXTRACTED}")
     OUT.mkdir(parents=True, exist_ok=True)
     ENV = write_spiceinit(OUT)
     net = (ROOT / "cells/lna122_net.spice").read_text()

@@ -33,7 +33,8 @@ The networks were first sized for the most gain at tt, which left the gain peaki
 and 122 GHz on the falling slope at every corner. `make recentre` now searches the twelve line
 lengths and DC blocks for the most gain of the slow die at 85 C, with the peak held within 118 to
 130 GHz, S11, mu and NF targets, at slow, tt and fast, codes 0 and 7. TL_L1 was then shortened by
-hand from 16.5 to 16.2 degrees for the slow die's slope. The slow die's gain at 122 GHz, 85 C and
+hand from 16.5 to 16.2 degrees for the slow die's slope. The search that set today's sizes ran on the
+schematic with estimated wire loads; `make recentre` now simulates the extracted core. The slow die's gain at 122 GHz, 85 C and
 2.375 V rose from 9.9 to 11.4 dB on the schematic.
 
 A sensitivity run (every line ±15 %) showed that each line moves the peaks of all corners and codes
