@@ -9,7 +9,6 @@ cells/lna122_net.spice, stops after a fixed count of evaluations and prints the 
 are copied into the cell by hand."""
 import os
 import re
-import shutil
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -21,12 +20,12 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from model import rfx, spicerun  # noqa: E402
 from benches.corners import header, write_spiceinit  # noqa: E402
+from benches.lna122_bench import fixture, levels_above_core  # noqa: E402
 
 OUT = ROOT / "build/recentre"
 EXTRACTED = ROOT / "build/extracted/lna122_core.spice"
 EVALUATIONS = int(os.environ.get("RECENTRE_EVALUATIONS", "400"))
 WORKERS = 4
-ENV = None
 
 # cases: corner, code, temperature, supply, wide sweep for mu
 CASES = [("slow", 0, 27, 2.5, True),
@@ -67,19 +66,20 @@ def write_sizes(text, sizes):
     return "\n".join(lines) + "\n"
 
 
-def simulate(folder, case):
+def simulate(env, folder, case):
     corner, code, temp, vdd, wide = case
     name = f"{corner}_c{code}_{temp}"
     body = [f"sp lin 141 60e9 200e9", f"wrdata {name}_band.txt s_1_1 s_2_1 s_1_2 s_2_2"]
     if wide:
         body += ["sp lin 300 1e9 300e9", f"wrdata {name}_wide.txt s_1_1 s_2_1 s_1_2 s_2_2"]
     body += ["noise v(rfout) Vp1 lin 1 122e9 122e9", f"wrdata {name}_noise.txt inoise_spectrum"]
+    levels = levels_above_core().replace(str(ROOT / "cells/lna122_net.spice"), str(folder / "lna122_net.spice"))
     deck = "\n".join([header(corner, temp, vdd), f".param code={code}",
-                      f".include {folder}/lna122_fixture.spice",
+                      f".include {EXTRACTED}", levels, fixture(),
                       "Vp1 rfin 0 dc 0 ac 1 portnum 1 z0 50", "Vp2 rfout 0 dc 0 ac 1 portnum 2 z0 50",
                       ".control", *body, ".endc", ".end", ""])
     (folder / f"{name}.sp").write_text(deck)
-    spicerun.run(folder / f"{name}.sp", folder, env=ENV)
+    spicerun.run(folder / f"{name}.sp", folder, env=env)
     band = rfx.read_sp(folder / f"{name}_band.txt")
     s21 = rfx.db20(band.s[:, 1, 0])
     k = int(np.argmax(s21))
@@ -95,13 +95,8 @@ def simulate(folder, case):
 
 def prepare(folder, sizes):
     folder.mkdir(parents=True, exist_ok=True)
-    for cell in (ROOT / "cells").glob("*.spice"):
-        shutil.copy(cell, folder / cell.name)
-    shutil.copy(EXTRACTED, folder / "lna122_core.spice")
     net = (ROOT / "cells/lna122_net.spice").read_text()
     (folder / "lna122_net.spice").write_text(write_sizes(net, sizes))
-    fixture = (ROOT / "benches/lna122_fixture.spice").read_text()
-    (folder / "lna122_fixture.spice").write_text(fixture.replace(".include cells/", f".include {folder}/"))
 
 
 def cost(figures):
@@ -124,11 +119,10 @@ def cost(figures):
 
 
 def main():
-    global ENV
     if not EXTRACTED.exists():
         raise SystemExit(f"recentre: no extracted core at {EXTRACTED}")
     OUT.mkdir(parents=True, exist_ok=True)
-    ENV = write_spiceinit(OUT)
+    env = write_spiceinit(OUT)
     net = (ROOT / "cells/lna122_net.spice").read_text()
     start = read_sizes(net)
     lo = np.array([p[2] for p in PARAMS], float)
@@ -143,7 +137,7 @@ def main():
         folder = OUT / f"point{count[0] % WORKERS}"
         prepare(folder, sizes)
         with ThreadPoolExecutor(WORKERS) as pool:
-            figures = dict(zip(CASES, pool.map(lambda c: simulate(folder, c), CASES)))
+            figures = dict(zip(CASES, pool.map(lambda c: simulate(env, folder, c), CASES)))
         value = cost(figures) + 10 * float(np.sum(np.clip(u - 1, 0, None) + np.clip(-u, 0, None)))
         line = f"{count[0]:4d} {value:8.3f} " + " ".join(f"{s:.1f}" for s in sizes)
         print(line, file=log, flush=True)
