@@ -7,7 +7,7 @@ GDS := build/gds/lna122_core.gds
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: sim test venv layout layout-png clean recentre crossings window trim-table ideal-spread
+.PHONY: sim test venv layout layout-png clean recentre crossings window trim-table ideal-spread plots
 
 venv: .venv/.done
 .venv/.done: requirements.txt
@@ -52,6 +52,10 @@ trim-table: venv
 # the spread rows' samples with an ideal per-die search in place of the table
 ideal-spread: venv
 	$(PY) benches/ideal_sweep.py
+
+# the datasheet's curves at slow, tt and fast: doc/lna122_s21_nf.png, doc/lna122_s21_code.png
+plots: venv
+	$(PY) benches/plots.py
 
 clean:
 	rm -rf build
