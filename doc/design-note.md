@@ -90,6 +90,23 @@ twice its standard deviation over the samples. The trim bench applies exactly th
 ngspice run as the measurement, at every corner and sample. The nominal slow die measures 11.047 dB
 against a first threshold of 11.042 dB and takes code 1.
 
+A die is clamped when the code that the table picks leaves its 27 C gain more than half a step from
+G_t, which happens when the die's own step from code 3 to the chosen code differs from the table's
+by more than the die's distance from the nearest threshold. The window samples (`make window`, ten
+samples at each corner, circuit 2de4668) give the standard deviation of that difference below.
+
+| code | 0 | 1 | 2 | 4 | 5 | 6 | 7 |
+|---|---|---|---|---|---|---|---|
+| slow | 0.39 dB | 0.21 dB | 0.16 dB | 0.33 dB | 0.42 dB | 0.42 dB | 0.51 dB |
+| tt | 0.44 dB | 0.23 dB | 0.18 dB | 0.35 dB | 0.43 dB | 0.41 dB | 0.49 dB |
+| fast | 0.44 dB | 0.22 dB | 0.18 dB | 0.36 dB | 0.41 dB | 0.36 dB | 0.41 dB |
+
+With a step of 1.4 to 1.7 dB and a die's distance from the nearest threshold spread evenly over
+half a step, a prediction error of standard deviation σ clamps a die with a probability of about
+0.8·σ/step, 10 to 20 % here. The signoff run clamps 3 of 30 samples. No clamp in 30 samples would
+need σ near 0.01 dB, twenty times less than the 10 % area draw of each npn13G2 in the DAC and the
+stages gives, so the clamped row stays pending with its figure.
+
 ### 5.3 Spread
 
 The goal is at most 2 dB at each temperature extreme over process, supply and mismatch. Four
