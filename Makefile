@@ -7,7 +7,7 @@ GDS := build/gds/lna122_core.gds
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: sim test venv layout layout-png clean recentre crossings window trim-table ideal-spread plots
+.PHONY: sim test venv layout layout-png clean recentre crossings window trim-table ideal-spread plots datasheet
 
 venv: .venv/.done
 .venv/.done: requirements.txt
@@ -56,6 +56,10 @@ ideal-spread: venv
 # the datasheet's curves at slow, tt and fast: doc/lna122_s21_nf.png, doc/lna122_s21_code.png
 plots: venv
 	$(PY) benches/plots.py
+
+# the datasheet's section of unmet figures, from signoff/pending
+datasheet:
+	python3 scripts/datasheet_misses.py
 
 clean:
 	rm -rf build

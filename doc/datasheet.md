@@ -1,0 +1,186 @@
+# lna122 datasheet
+
+## 1. Description
+
+lna122 is a 122 GHz low-noise amplifier for the receive channel of an imaging-radar sensor chip,
+delivered as hard IP on IHP SG13G2. Two single-ended npn13G2 cascode stages follow LNA1 of the
+published 122 GHz LNA paper (section II) at a 2.5 V supply. Each common emitter is biased by its own
+current mirror through a feed line that is AC-shorted at its far end, so the base sees a high
+impedance at 122 GHz. A PTAT reference current feeds each mirror, and a 3-bit current DAC on both
+mirror diodes trims the gain. The code is held by a small serial register (lna122_trim) whose
+outputs drive the DAC's switches at vdig.
+
+The drawn core (lna122_core) holds both stages, both mirrors with their DAC units, the bias
+decoupling resistors, the cascode base capacitors and the collector feed resistors. The input,
+inter-stage and output lines are lumped Q 15 ladders and sit outside the core, with the line-end
+shorts, the DC blocks, the pads and the cascode-base network.
+
+```
+rfin ─ TL_IN ─ C_in ─ b1 ─[Q1 CE / Q2 CB]─ c2 ─ C_is ─ b3 ─[Q3 CE / Q4 CB]─ c4 ─ C_out ─ TL_OUT ─ rfout
+                      │                     │           │                     │
+                    TL_F1                 TL_L1       TL_F3                 TL_L2
+                      │                                 │
+iptat1 ─► mirror Q5 + DAC ◄─ trim[2:0] ◄─ lna122_trim ─► mirror Q6 + DAC ◄─ iptat2
+```
+
+## 2. Ports
+
+The ports of the LNA (subcircuit lna122 in cells/lna122.spice) are listed below.
+
+| port | direction | description |
+|---|---|---|
+| rfin | input | RF input, 50 ohm, AC-coupled |
+| rfout | output | RF output, 50 ohm, AC-coupled |
+| vcc | supply | 2.5 V |
+| gnd | supply | ground |
+| iptat1 | input | PTAT reference current of stage 1, 1.50 mA at 27 C |
+| iptat2 | input | PTAT reference current of stage 2, 1.775 mA at 27 C |
+| trim2, trim1, trim0 | input | trim code at vdig levels, from lna122_trim |
+
+The ports of the trim register (module lna122_trim in rtl/lna122_trim.sv) are listed below.
+
+| port | direction | description |
+|---|---|---|
+| rst_n | input | asynchronous reset, active low, sets code 3 |
+| sclk | input | serial clock, up to 50 MHz |
+| sen | input | frame enable, high during a frame |
+| sdi | input | serial data, MSB first, sampled on the rising edge of sclk |
+| sdo | output | read-back, the previous code leaves first |
+| trim[2:0] | output | trim code to the DAC |
+
+## 3. Operating conditions
+
+The IP is specified over the conditions below. The sign-off corners combine them as tt (2.5 V,
+27 C), slow (ss devices, 2.375 V, -40 C) and fast (ff devices, 2.625 V, 85 C), and every RF row is
+also run at -40, 27 and 85 C at each corner.
+
+| parameter | min | typ | max | unit |
+|---|---|---|---|---|
+| vcc | 2.375 | 2.5 | 2.625 | V |
+| vdig | 1.08 | 1.2 | 1.32 | V |
+| temperature | -40 | 27 | 85 | C |
+| frequency | 122 | | 123 | GHz |
+| sclk | | | 50 | MHz |
+
+## 4. Electrical characteristics
+
+The figures below are the worst over the sign-off corners and -40, 27 and 85 C, at the code that
+the trim table picks, from `signoff run signoff/lna122.toml` at commit c899486 unless another run is
+named. The source column says whether a figure comes from the extracted core, the schematic or the
+model.
+
+| parameter | condition | limit | worst | at | source |
+|---|---|---|---|---|---|
+| S21 after trim | 122 GHz, 50 ohm | at least 10 dB | 10.93 dB | slow, 85 C, code 1 | extracted |
+| S21 after trim, typical | tt, 27 C | at least 10 dB | 14.94 dB | tt, 27 C, code 4 | extracted |
+| noise figure | 122 GHz, source at 290 K | at most 10 dB | 9.65 dB | slow, 85 C | extracted |
+| S11 | 122 to 123 GHz | at most -8 dB | -9.31 dB | fast, -40 C, code 7 | extracted |
+| stability factor mu | 1 to 300 GHz, every code | above 1 | 1.040 | fast, -40 C, 1 GHz | extracted |
+| power | tt, every code | at most 45 mW | 41.72 mW | code 0 | extracted |
+| gain spread after trim | -40 C, process, supply, ten samples | at most 2 dB | 3.62 dB | | extracted |
+| gain spread after trim | 85 C, process, supply, ten samples | at most 2 dB | 2.59 dB | | extracted |
+| voltage gain into the mixer input | 100 ohm and 30 fF, after trim | none | 12.3 to 18.9 dB | | extracted |
+| S21 of the slowest die | slow, 85 C, 2.375 V, code 0, ten samples | at least 10.5 dB | 11.37 dB | | extracted |
+
+The stretch rows (noise figure at most 8 dB, S11 at most -12 dB) are missed at slow, 85 C and at
+fast, -40 C.
+
+## 5. Gain before and after trim
+
+The table below gives S21 at 122 GHz at the reset code (before trim) and at the code that the
+table picks (after trim), at each corner's supply, from `make plots` on the extracted core of
+circuit 2de4668. The code is picked at 27 C and 2.5 V and then held at every temperature.
+
+| corner | supply | code | -40 C before | -40 C after | 27 C before | 27 C after | 85 C before | 85 C after |
+|---|---|---|---|---|---|---|---|---|
+| slow | 2.375 V | 1 | 13.40 dB | 16.32 dB | 10.92 dB | 13.57 dB | 8.53 dB | 10.93 dB |
+| tt | 2.5 V | 4 | 18.34 dB | 16.72 dB | 16.47 dB | 14.94 dB | 14.54 dB | 13.10 dB |
+| fast | 2.625 V | 7 | 21.75 dB | 14.90 dB | 20.66 dB | 13.91 dB | 19.42 dB | 12.84 dB |
+
+The curves below come from the same run, at 27 C and the trimmed code.
+
+![S21 and NF against frequency](lna122_s21_nf.png)
+
+![S21 against code](lna122_s21_code.png)
+
+## 6. Trim procedure
+
+A tester measures S21 at 122 GHz once, at 27 C, 2.5 V and the reset code 3, and knows no corner. One
+fixed table of seven thresholds on that gain gives the code, the same for every die. A gain below
+the first threshold gives code 0, and a higher code takes the gain down by about 1.4 dB a step. The
+table is held in model/trim_table.toml and read by model/trim.py.
+
+The committed table is given below. It was generated by `make trim-table` from the window sweeps
+of circuit 2de4668 at slow, tt and fast, each without mismatch and with ten samples.
+
+| code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
+|---|---|---|---|---|---|---|---|---|
+| measured gain at code 3 from | | 11.042 dB | 12.191 dB | 13.531 dB | 14.990 dB | 16.548 dB | 18.267 dB | 20.109 dB |
+
+The target G_t is 14.24 dB at 27 C. The window on the extracted core is shown below (`make window`,
+27 C, 2.5 V, circuit 2de4668).
+
+| corner | code 0 | code 7 | depth | largest step |
+|---|---|---|---|---|
+| slow | 14.79 dB | 5.45 dB | 9.34 dB | 1.41 dB |
+| tt | 20.54 dB | 10.35 dB | 10.19 dB | 1.54 dB |
+| fast | 25.29 dB | 13.86 dB | 11.43 dB | 1.72 dB |
+
+## 7. Trim register
+
+The register shifts sdi into a 3-bit shadow register on each rising edge of sclk while sen is high,
+MSB first. The falling edge of sen loads the shadow register into the code register, whose outputs
+trim[2:0] drive the DAC switches. sclk must be low while sen falls. sdo carries the shadow
+register's MSB, so the first three bits of a frame read back the code loaded by the previous one.
+rst_n sets both registers to code 3 at once.
+
+The frame timing at the 50 MHz limit is listed below.
+
+| parameter | min | unit |
+|---|---|---|
+| sclk period | 20 | ns |
+| sen high before the first rising edge of sclk | 10 | ns |
+| last rising edge of sclk before sen falls | 10 | ns |
+| rst_n low | 10 | ns |
+
+## 8. Layout
+
+The core measures 243.6 by 68.5 um. It is drawn by layout/lna122_core.py from the kit's PCells with
+listed wires, and `signoff run signoff/lna122_core.toml` finds no DRC error and an LVS match. Every
+RF figure in this datasheet labelled extracted comes from the core's extracted netlist
+(capacitance only) inside the lines and networks.
+
+![lna122_core layout](lna122_core_layout.png)
+
+## 9. Model
+
+The Python model (model/lna122_model.py) is not built yet, and no figure in this datasheet comes
+from it.
+
+## 10. Unmet figures
+
+Every row of signoff/pending is printed below: a locked row not met yet (lna122:spec or lna122:goals), or a part not built yet (a key without a colon). This section is generated by `make datasheet` (scripts/datasheet_misses.py) from signoff/pending.
+
+| item | figure and reason |
+|---|---|
+| lna122:spec:model | model bench not built yet: the Python model, fitted to block simulations, comes with the trim procedure |
+| lna122:spec:logic_failures | the trim register's self-checking Icarus bench not built yet (rtl/lna122_trim.sv is written) |
+| lna122:spec:logic_checks | the trim register's self-checking Icarus bench not built yet |
+| lna122:spec:reset_unknowns | the trim register's reset test not built yet |
+| lna122:spec:flow_violations | trim register's OpenROAD flow script not built yet |
+| lna122:spec:flow_setup_slack | trim register's OpenROAD flow script not built yet |
+| lna122:spec:flow_hold_slack | trim register's OpenROAD flow script not built yet |
+| lna122:spec:trim_clamped | unmet, 1 for 3 of 30 samples (tt samples 6 and 10, fast sample 5), 0 for the three dies without mismatch (signoff run signoff/lna122.toml, extracted core): the kit draws a 10 % area error for every npn13G2, which spreads the step from the reset code to the chosen code by 0.16 to 0.51 dB (one sd), so a sample within that of a threshold takes the code next to the one nearest G_t; no clamp in 30 samples needs about 0.01 dB (design note, section 5.2); four attempts in doc/attempts (spread-1 to spread-4) |
+| lna122:spec:peak_ghz | unmet, 116.7 GHz at slow, code 0, against 118 to 130 GHz; the six cases span 116.7 to 129.7 GHz (signoff run, extracted core, 27 C, codes 0 and 7). The peak of fast at code 7 lies 13 GHz above slow's at code 0, shorter lines move every peak together and lower-Q loads keep a 12.8 GHz span at 2.5 dB less gain (doc/attempts/peak-1 to peak-3), so the 12 GHz window is out of reach while stage 2 is trimmed to an eighth of its current |
+| lna122:spec:slope | unmet, -0.213 dB/GHz at slow, code 0, 27 C against at least -0.15 (signoff run, extracted core): the slow die's peak sits at 116.7 GHz, as lna122:spec:peak_ghz; lower-Q loads give -0.101 but cut the slow die at 85 C to 8.8 dB (doc/attempts/peak-3) |
+| lna122:goals:gain_spread_cold_db | unmet, 3.62 dB against 2 dB (signoff run, extracted core), the best of four attempts (doc/attempts); the design note's section 5.3 shows it out of reach with three bits and the kit's HBT mismatch: the slow die gains 2.6 dB more than the fast die from 27 to -40 C, and fast samples above the window stay at code 7 |
+| lna122:goals:gain_spread_hot_db | unmet, 2.59 dB against 2 dB (signoff run, extracted core), the best of four attempts (doc/attempts); quantisation alone spreads dies by up to a step of 1.4 to 1.7 dB |
+| layout-matching | the mirror diodes sit beside their CEs in the same row and orientation, 1 um away, but their neighbours differ (the CE has its port wires on one side, the diode its R_m on the other) and no dummy npn evens them |
+| model-bench | benches/model.py (gain_error_db against the transistors) not built yet |
+| logic-bench | self-checking Icarus bench of the trim register not built yet |
+| reset-bench | Icarus reset test of the trim register not built yet |
+| flow-bench | OpenROAD flow script of the trim register not built yet |
+| register-dac-bench | transient bench of the register driving the trim pins not built yet |
+| datasheet | doc/datasheet.md is written; its model, register and flow figures come with those parts |
+| fault-circuit-model | planted circuit fault that moves a model figure not built yet |
+| fault-logic | planted logic fault caught by the register's bench not built yet |
