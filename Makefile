@@ -7,7 +7,7 @@ GDS := build/gds/lna122_core.gds
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: sim test venv layout layout-png clean recentre crossings window trim-table ideal-spread
+.PHONY: sim test venv layout layout-png flow clean recentre crossings window trim-table ideal-spread
 
 venv: .venv/.done
 .venv/.done: requirements.txt
@@ -31,6 +31,10 @@ test: venv layout
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
 	@echo "== signoff/pending (figures and parts not yet met or built)"
 	@cat signoff/pending
+
+# trim register through the stock ORFS flow (about a minute); results in build/flow
+flow:
+	sh flow/run_flow.sh
 
 # line sizes of the networks by search (about 15 minutes); results in build/recentre
 recentre: venv layout

@@ -1,0 +1,41 @@
+#---------------------------------------------------------------
+# config.mk             ORFS settings of the trim register
+#---------------------------------------------------------------
+FLOW_DIR := $(patsubst %/,%,$(dir $(abspath $(lastword $(MAKEFILE_LIST)))))
+PROJECT  := $(abspath $(FLOW_DIR)/../..)
+
+export DESIGN_NAME     = lna122_trim
+export DESIGN_NICKNAME = lna122_trim
+export PLATFORM        = ihp-sg13g2
+
+export VERILOG_FILES      = $(PROJECT)/rtl/lna122_trim.sv
+export SDC_FILE           = $(FLOW_DIR)/constraint.sdc
+export SYNTH_HDL_FRONTEND = slang
+
+#---------------------------------------------------------------
+# corners
+#---------------------------------------------------------------
+export CORNERS           = slow fast
+export HOLD_SLACK_MARGIN = 0.2
+
+#---------------------------------------------------------------
+# floorplan
+#---------------------------------------------------------------
+# The power ring needs a core of at least 100 um, 20 um inside the die.
+export DIE_AREA  = 0 0 140 140
+export CORE_AREA = 20 20 120 120
+
+export MAKE_TRACKS   = $(FLOW_DIR)/make_tracks.tcl
+export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
+
+#---------------------------------------------------------------
+# place, clock tree, route
+#---------------------------------------------------------------
+export PLACE_DENSITY = 0.65
+
+# Liberty's fanout limit of 8 binds the clock tree too.
+export CTS_CLUSTER_SIZE = 8
+export CTS_BUF_DISTANCE = 100
+
+# Decap cells are left out of the fill to keep the routed layout clean.
+export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
