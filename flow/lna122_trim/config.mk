@@ -15,7 +15,9 @@ export SYNTH_HDL_FRONTEND = slang
 #---------------------------------------------------------------
 # corners
 #---------------------------------------------------------------
-export CORNERS           = slow fast
+export CORNERS = slow fast
+
+# Hold is repaired to 0.2 ns to leave room for the 5 % derate of the flow bench's timing.
 export HOLD_SLACK_MARGIN = 0.2
 
 #---------------------------------------------------------------
@@ -29,13 +31,11 @@ export MAKE_TRACKS   = $(FLOW_DIR)/make_tracks.tcl
 export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
 
 #---------------------------------------------------------------
-# place, clock tree, route
+# clock tree and fill
 #---------------------------------------------------------------
-export PLACE_DENSITY = 0.65
-
 # Liberty's fanout limit of 8 binds the clock tree too.
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
 
-# Decap cells are left out of the fill to keep the routed layout clean.
+# No decap cells in the fill, because placed after detailed routing they are not clean.
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2

@@ -9,8 +9,9 @@ current_design lna122_trim
 create_clock -name sclk -period 20.0 [get_ports sclk]
 
 # sen is a clock too, because its falling edge loads trim. The master holds sclk low while sen
-# falls, at least half a sclk period after the last rising edge, so sen falls at 30 ns against the
-# sclk rise at 20 ns and the shadow-to-trim path gets 10 ns. Its 40 ns period spans one frame edge pair.
+# falls, at least half a sclk period after the last rising edge. sen therefore falls at 30 ns
+# against the sclk rise at 20 ns, which leaves the shadow-to-trim path 10 ns. The 40 ns period
+# only places both sen edges at sclk falling edges; a real frame is longer.
 create_clock -name sen -period 40.0 -waveform {10.0 30.0} [get_ports sen]
 
 #---------------------------------------------------------------

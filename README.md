@@ -73,10 +73,12 @@ Longer sweeps are make targets whose results are written under `build/`, as the 
 | `make recentre` | the networks' line sizes by a Nelder-Mead search (about 15 minutes) |
 | `make crossings` | the extracted core at codes 0 and 7 where the corners of process, supply and temperature cross |
 | `make layout`, `make layout-png` | the drawn core's GDS under build/gds, and its picture in doc/ |
+| `make flow` | the trim register through the stock ORFS flow on ihp-sg13g2, with its results under build/flow |
 
-The project needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT` and the sign-off command
-`signoff`, which judges every row of the specification. Only a run whose last line is SIGNOFF PASS is
-signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+The project needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Yosys, OpenROAD and its flow
+scripts (ORFS) under `$FLOW_HOME`, and the sign-off command `signoff`, which judges every row of the
+specification. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+everything that failed is listed in `signoff/pending`.
 
 ## 4. Documents
 
