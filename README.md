@@ -74,7 +74,8 @@ Longer sweeps are make targets whose results are written under `build/`, as the 
 | `make crossings` | the extracted core at codes 0 and 7 where the corners of process, supply and temperature cross |
 | `make layout`, `make layout-png` | the drawn core's GDS under build/gds, and its picture in doc/ |
 
-The project needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT` and the sign-off command
+The project needs ngspice 45 with XSPICE, Icarus Verilog 13 built with its libvvp (ngspice's
+d_cosim runs the trim register in it), the IHP SG13G2 kit under `$PDK_ROOT` and the sign-off command
 `signoff`, which judges every row of the specification. Only a run whose last line is SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
