@@ -75,9 +75,10 @@ Longer sweeps are make targets whose results are written under `build/`, as the 
 | `make layout`, `make layout-png` | the drawn core's GDS under build/gds, and its picture in doc/ |
 | `make flow` | the trim register through the stock ORFS flow on ihp-sg13g2, with its results under build/flow |
 
-The project needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Yosys, OpenROAD and its flow
-scripts (ORFS) under `$FLOW_HOME`, and the sign-off command `signoff`, which judges every row of the
-specification. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+The project needs ngspice 45 with XSPICE, Icarus Verilog 13 built with its libvvp (ngspice's
+d_cosim runs the trim register in it), the IHP SG13G2 kit under `$PDK_ROOT`, Yosys, OpenROAD and its
+flow scripts (ORFS) under `$FLOW_HOME`, and the sign-off command `signoff`, which judges every row of
+the specification. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed is listed in `signoff/pending`.
 
 ## 4. Documents
