@@ -143,6 +143,32 @@ The frame timing at the 50 MHz limit is listed below.
 | last rising edge of sclk before sen falls | 10 | ns |
 | rst_n low | 10 | ns |
 
+The register was taken through the kit's stock OpenROAD flow (`make flow`) and timed at the slow
+(1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5 % derate by the flow bench
+(`signoff sim signoff/lna122.toml flow --corner tt`, commit 6c863a7). The results are listed below.
+
+| figure | slow | fast | limit |
+|---|---|---|---|
+| setup slack | 4.424 ns | 4.766 ns | at least 0 ns |
+| hold slack | 0.478 ns | 0.199 ns | at least 0 ns |
+| routing, antenna and electrical violations | 0 | | 0 |
+
+The routed block holds 39 standard cells in a 140 by 140 um die. The self-checking testbench compares
+the register with a model at every sclk edge over 2000 random frames of 0 to 9 bits from a fixed seed,
+resets inside frames included, and finds no mismatch in 76180 comparisons. After reset no output is
+unknown in Icarus.
+
+In the register-DAC bench the register runs in Icarus inside ngspice, its outputs drive the trim pins
+through the kit's sg13g2_buf_2 at vdig, and codes 0 and 7 are shifted in through real edges
+(`signoff sim signoff/lna122.toml register_dac`, extracted core). The stage currents follow as
+listed below.
+
+| corner | stage 1, code 0 | stage 1, code 7 | stage 2, code 0 | stage 2, code 7 |
+|---|---|---|---|---|
+| tt | 6.06 mA | 3.02 mA | 7.12 mA | 1.12 mA |
+| slow | 4.69 mA | 2.33 mA | 5.51 mA | 0.87 mA |
+| fast | 7.31 mA | 3.63 mA | 8.59 mA | 1.35 mA |
+
 ## 8. Layout
 
 The core measures 243.6 by 68.5 um. It is drawn by layout/lna122_core.py from the kit's PCells with
