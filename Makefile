@@ -32,7 +32,7 @@ test: venv layout
 	@echo "== signoff/pending (figures and parts not yet met or built)"
 	@cat signoff/pending
 
-# trim register through the stock ORFS flow (about a minute); results in build/flow
+# trim register through the stock ORFS flow, filled and checked by the KLayout deck (about a minute); results in build/flow
 flow:
 	sh flow/run_flow.sh
 

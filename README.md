@@ -73,7 +73,7 @@ Longer sweeps are make targets whose results are written under `build/`, as the 
 | `make recentre` | the networks' line sizes by a Nelder-Mead search (about 15 minutes) |
 | `make crossings` | the extracted core at codes 0 and 7 where the corners of process, supply and temperature cross |
 | `make layout`, `make layout-png` | the drawn core's GDS under build/gds, and its picture in doc/ |
-| `make flow` | the trim register through the stock ORFS flow on ihp-sg13g2, with its results under build/flow |
+| `make flow` | the trim register through the stock ORFS flow on ihp-sg13g2, then filled and checked with the platform's KLayout deck, with its results under build/flow |
 
 The project needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Yosys, OpenROAD and its flow
 scripts (ORFS) under `$FLOW_HOME`, and the sign-off command `signoff`, which judges every row of the
