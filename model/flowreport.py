@@ -5,6 +5,7 @@
 
 import math
 import re
+import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
 
@@ -97,6 +98,56 @@ def final_violations(finish_report):
     if missing:
         raise FlowReportError(f"{finish_report}: no {', '.join(missing)} violation count")
     return sum(found.values())
+
+
+#---------------------------------------------------------------
+# KLayout DRC of the filled layout
+#---------------------------------------------------------------
+DENSITY_RULES = ("AFil.g/g1", "AFil.g2/g3", "GFil.g",
+                 "M1.j/k", "M2.j/k", "M3.j/k", "M4.j/k", "M5.j/k",
+                 "M1Fil.h/k", "M2Fil.h/k", "M3Fil.h/k", "M4Fil.h/k", "M5Fil.h/k",
+                 "TM1.c/d", "TM2.c/d")
+_DRC_TOTAL = re.compile(r"^Number of DRC errors: (\S+)\s*$")
+
+
+def drc_markers(report, drc_log, required=DENSITY_RULES):
+    """Markers of each rule in the deck's report database, checked against the total in its log.
+
+    Every rule the deck ran is a category of the report, so a rule of `required` that is not one
+    did not run. An item must name a listed rule.
+    """
+    try:
+        root = ElementTree.fromstring(_text(report))
+    except ElementTree.ParseError as exc:
+        raise FlowReportError(f"{report}: not a readable report database (cut short?): {exc}") from None
+    categories, items = root.find("categories"), root.find("items")
+    if root.tag != "report-database" or categories is None or items is None:
+        raise FlowReportError(f"{report}: no categories and items of a KLayout report database")
+
+    markers = {}
+    for category in categories.findall("category"):
+        name = (category.findtext("name") or "").strip()
+        if not name or name in markers:
+            raise FlowReportError(f"{report}: rule name '{name}' missing or repeated")
+        markers[name] = 0
+    missing = [rule for rule in required if rule not in markers]
+    if missing:
+        raise FlowReportError(f"{report}: the deck did not run {' '.join(missing)}")
+
+    for number, item in enumerate(items, start=1):
+        name = (item.findtext("category") or "").strip().strip("'")
+        if item.tag != "item" or name not in markers:
+            raise FlowReportError(f"{report}: item {number} names no rule of the deck ('{name}')")
+        markers[name] += 1
+
+    totals = [m.group(1) for m in map(_DRC_TOTAL.match, _text(drc_log).splitlines()) if m]
+    if not totals:
+        raise FlowReportError(f"{drc_log}: no total from the deck (run cut short?)")
+    total = _count(totals[-1], drc_log)
+    found = sum(markers.values())
+    if found != total:
+        raise FlowReportError(f"{report}: {found} markers against {total} in the deck's log")
+    return markers
 
 
 #---------------------------------------------------------------

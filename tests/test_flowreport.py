@@ -83,6 +83,62 @@ def test_cut_final_report_fails():
 
 
 #---------------------------------------------------------------
+# KLayout DRC of the filled layout
+#---------------------------------------------------------------
+def test_unfilled_block_breaks_each_density_rule_once():
+    markers = flowreport.drc_markers(CASES / "flow_drc_unfilled.lyrdb", CASES / "flow_drc_unfilled.log")
+    assert sum(markers.values()) == 15
+    assert {rule for rule, count in markers.items() if count} == set(flowreport.DENSITY_RULES)
+    assert all(markers[rule] == 1 for rule in flowreport.DENSITY_RULES)
+
+
+def test_filled_block_is_clean():
+    markers = flowreport.drc_markers(CASES / "flow_drc_clean.lyrdb", CASES / "flow_drc_clean.log")
+    assert len(markers) == 77 and sum(markers.values()) == 0
+
+
+def test_drc_report_against_other_log_fails():
+    with pytest.raises(FlowReportError, match="0 markers against 15"):
+        flowreport.drc_markers(CASES / "flow_drc_clean.lyrdb", CASES / "flow_drc_unfilled.log")
+
+
+def test_cut_drc_report_fails(tmp_path):
+    cut = tmp_path / "6_drc.lyrdb"
+    cut.write_text((CASES / "flow_drc_unfilled.lyrdb").read_text()[:9000])
+    with pytest.raises(FlowReportError, match="cut short"):
+        flowreport.drc_markers(cut, CASES / "flow_drc_unfilled.log")
+
+
+def test_item_of_unknown_rule_fails(tmp_path):
+    garbled = tmp_path / "6_drc.lyrdb"
+    garbled.write_text((CASES / "flow_drc_unfilled.lyrdb").read_text().replace("'M3.j/k'", "'M3.jk'"))
+    with pytest.raises(FlowReportError, match=r"item 6 names no rule of the deck \('M3.jk'\)"):
+        flowreport.drc_markers(garbled, CASES / "flow_drc_unfilled.log")
+
+
+def test_deck_without_density_rules_fails(tmp_path):
+    text = (CASES / "flow_drc_clean.lyrdb").read_text()
+    start = text.index("  <category>\n   <name>TM2.c/d</name>")
+    end = text.index("  </category>\n", start) + len("  </category>\n")
+    report = tmp_path / "6_drc.lyrdb"
+    report.write_text(text[:start] + text[end:])
+    with pytest.raises(FlowReportError, match="did not run TM2.c/d"):
+        flowreport.drc_markers(report, CASES / "flow_drc_clean.log")
+
+
+def test_cut_drc_log_fails(tmp_path):
+    log = tmp_path / "6_drc.log"
+    log.write_text("".join((CASES / "flow_drc_clean.log").read_text().splitlines(True)[:20]))
+    with pytest.raises(FlowReportError, match="no total"):
+        flowreport.drc_markers(CASES / "flow_drc_clean.lyrdb", log)
+
+
+def test_missing_drc_report_fails(tmp_path):
+    with pytest.raises(FlowReportError, match="missing"):
+        flowreport.drc_markers(tmp_path / "6_drc.lyrdb", CASES / "flow_drc_clean.log")
+
+
+#---------------------------------------------------------------
 # timing
 #---------------------------------------------------------------
 def test_corner_figures():
