@@ -56,7 +56,8 @@ def liberty(home, corner):
 # flow
 #---------------------------------------------------------------
 def run_flow():
-    # The script keeps the flow's own output in build/flow/flow.log, away from the figures.
+    # The script fills the layout and runs the DRC deck on it. It keeps the tools' output in
+    # build/flow/flow.log and the step logs, away from the figures.
     done = subprocess.run(["sh", str(ROOT / "flow" / "run_flow.sh")], stdout=subprocess.DEVNULL)
     if done.returncode:
         raise FlowError(f"flow/run_flow.sh failed (exit {done.returncode})")
@@ -92,10 +93,15 @@ def main():
     base = Path("ihp-sg13g2") / DESIGN / "base"
     results, reports, logs = (WORK / kind / base for kind in ("results", "reports", "logs"))
 
-    # router markers, antenna check after routing, and the final report's slew, fanout and cap counts
+    # router markers, antenna check after routing, the final report's slew, fanout and cap counts,
+    # and the KLayout deck's markers on the filled layout, density rules included
+    drc = flowreport.drc_markers(reports / "6_drc.lyrdb", logs / "6_drc.log")
+    broken = ", ".join(f"{rule} {count}" for rule, count in drc.items() if count)
+    print(f"# drc: {sum(drc.values())} markers in {len(drc)} rules of the filled layout{': ' + broken if broken else ''}")
     violations = (flowreport.route_violations(reports / "5_route_drc.rpt", logs / "5_2_route.log")
                   + flowreport.antenna_violations(logs / "5_2_route.log")
-                  + flowreport.final_violations(reports / "6_finish.rpt"))
+                  + flowreport.final_violations(reports / "6_finish.rpt")
+                  + sum(drc.values()))
 
     per_corner = {corner: time_corner(home, corner, results) for corner in CORNERS}
     for corner, slacks in per_corner.items():

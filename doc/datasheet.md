@@ -173,7 +173,6 @@ Every row of signoff/pending is printed below: a locked row not met yet (lna122:
 | lna122:goals:gain_spread_cold_db | unmet, 3.62 dB against 2 dB (signoff run, extracted core), the best of four attempts (doc/attempts); the design note's section 5.3 shows it out of reach with three bits and the kit's HBT mismatch: the slow die gains 2.6 dB more than the fast die from 27 to -40 C, and fast samples above the window stay at code 7 |
 | lna122:goals:gain_spread_hot_db | unmet, 2.59 dB against 2 dB (signoff run, extracted core), the best of four attempts (doc/attempts); quantisation alone spreads dies by up to a step of 1.4 to 1.7 dB |
 | layout-matching | the mirror diodes sit beside their CEs in the same row and orientation, 1 um away, but their neighbours differ (the CE has its port wires on one side, the diode its R_m on the other) and no dummy npn evens them |
-| flow-density | the routed register is not held to the kit's KLayout deck: ORFS's make drc (sg13g2_minimal) gives 15 errors on it, all density and fill rules (M1.j/k to M5.j/k, M1Fil.h/k to M5Fil.h/k, TM1.c/d, TM2.c/d, AFil.g/g1, AFil.g2/g3, GFil.g), which are met on the chip after its fill (ORFS's own metal fill, USE_FILL = 1, cleared only TM1.c/d and TM2.c/d in one trial run); flow.violations counts the router's markers, the antenna check and the final report's slew, fanout and capacitance counts |
 | model-bench | benches/model.py (gain_error_db against the transistors) not built yet |
 | logic-bench | self-checking Icarus bench of the trim register not built yet |
 | reset-bench | Icarus reset test of the trim register not built yet |
