@@ -73,6 +73,8 @@ Longer sweeps are make targets whose results are written under `build/`, as the 
 | `make recentre` | the networks' line sizes by a Nelder-Mead search (about 15 minutes) |
 | `make crossings` | the extracted core at codes 0 and 7 where the corners of process, supply and temperature cross |
 | `make layout`, `make layout-png` | the drawn core's GDS under build/gds, and its picture in doc/ |
+| `make plots` | the datasheet's curves at slow, tt and fast (`doc/lna122_s21_nf.png`, `doc/lna122_s21_code.png`) and the table of gain before and after trim |
+| `make datasheet` | the datasheet's section of unmet figures, printed from `signoff/pending` |
 | `make flow` | the trim register through the stock ORFS flow on ihp-sg13g2, then filled and checked with the platform's KLayout deck, with its results under build/flow |
 
 The project needs ngspice 45 with XSPICE, Icarus Verilog 13 built with its libvvp (ngspice's
@@ -83,6 +85,8 @@ everything that failed is listed in `signoff/pending`.
 
 ## 4. Documents
 
+- `doc/datasheet.md`: the datasheet, with ports, operating conditions, results, the trim procedure,
+  the register and the layout.
 - `doc/design-note.md`: every change from the published design, with its reason.
 - `doc/design_review.rst`: the review findings, their fixes and the test or run that covers each.
 - `doc/failures.md`: design failures met so far, with cause and fix.
