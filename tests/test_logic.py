@@ -71,8 +71,8 @@ def test_register_that_does_not_compile_fails(icarus, tmp_path):
 
 
 def test_reset_test_counts_an_unreset_shadow(icarus, tmp_path):
-    # The shadow of this register has no reset: sdo stays unknown, and so does trim once an
-    # empty frame loads the shadow.
+    # The shadow of this register has no reset, so sdo turns unknown at the first falling sclk
+    # edge after reset. trim stays known, because no frame of three bits arrives.
     counts = logic.run("reset", tmp_path, register=CASES / "trim_shadow_unreset.sv")
-    assert counts["unknown_outputs"] == 4
+    assert counts["unknown_outputs"] == 1
     assert counts["reset_checks"] == 10

@@ -2,7 +2,7 @@
 // trim_shadow_unreset.sv  trim register whose shadow has no reset
 //---------------------------------------------------------------
 // Deliberate test bug for the reset test: the shadow register is left out of rst_n, so sdo
-// stays unknown after reset and the next frame end loads the unknown shadow into trim.
+// turns unknown at the first falling sclk edge after reset.
 `timescale 1ns / 1ps
 
 module lna122_trim #(
@@ -17,6 +17,9 @@ module lna122_trim #(
 );
 
     logic [2:0] shadow;
+    logic [1:0] count;
+    logic       valid;
+    logic       frame_n;
 
     // shift, MSB first
     always_ff @(posedge sclk) begin
@@ -24,16 +27,43 @@ module lna122_trim #(
             shadow <= {shadow[1:0], sdi};
     end
 
-    // The code register is clocked by the falling edge of sen, so a frame takes effect
-    // without a further sclk edge. sclk is held low while sen falls.
+    // bits of the frame, saturating at 3
+    // The count is cleared while sen is low. sen rises and falls at least half a sclk period away
+    // from a rising edge, which the SDC times as recovery and removal on the clear.
+    assign frame_n = sen & rst_n;
+
+    always_ff @(posedge sclk or negedge frame_n) begin
+        if (!frame_n)
+            count <= 2'd0;
+        else if (count != 2'd3)
+            count <= count + 2'd1;
+    end
+
+    // exactly three bits so far
+    // valid is not cleared by sen, so it holds still while sen falls and loads trim. The count is
+    // zero while sen is low, so a rising edge outside a frame clears valid.
+    always_ff @(posedge sclk or negedge rst_n) begin
+        if (!rst_n)
+            valid <= 1'b0;
+        else
+            valid <= (count == 2'd2);
+    end
+
+    // code register, loaded when sen falls after a frame of exactly three bits
+    // sclk is held low while sen falls, so shadow and valid are settled.
     always_ff @(negedge sen or negedge rst_n) begin
         if (!rst_n)
             trim <= RESET_CODE;
-        else
+        else if (valid)
             trim <= shadow;
     end
 
-    // read back: the previous frame's code leaves first
-    assign sdo = shadow[2];
+    // read back, changed on the falling edge so that the master has half a period of hold
+    always_ff @(negedge sclk or negedge rst_n) begin
+        if (!rst_n)
+            sdo <= RESET_CODE[2];
+        else
+            sdo <= shadow[2];
+    end
 
 endmodule
