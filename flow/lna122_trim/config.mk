@@ -37,5 +37,12 @@ export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
 
+# No latency balancing. sen reaches the bit counter's reset pins through an AND gate with rst_n,
+# and the balancer then left a chain of 43 delay buffers behind sen, which broke recovery at slow.
+# CTS_ARGS replaces the flow's own arguments, so the two above are passed again.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets \
+    -distance_between_buffers $(CTS_BUF_DISTANCE) -sink_clustering_size $(CTS_CLUSTER_SIZE) \
+    -no_insertion_delay
+
 # No decap cells in the fill, because placed after detailed routing they are not clean.
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2

@@ -18,8 +18,15 @@ create_clock -name sen -period 40.0 -waveform {10.0 30.0} [get_ports sen]
 # drive and load
 #---------------------------------------------------------------
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
-set_load 0.010 [all_outputs]
 set_max_fanout 8 [current_design]
+
+# trim drives the gates of the DAC switches, which the extracted core at tt puts at 0.475, 0.263
+# and 0.140 pF. The loads below are 25 % higher, for the wire to the DAC and the slow
+# capacitance corner.
+set_load 0.600 [get_ports {trim[2]}]
+set_load 0.330 [get_ports {trim[1]}]
+set_load 0.180 [get_ports {trim[0]}]
+set_load 0.010 [get_ports sdo]
 
 #---------------------------------------------------------------
 # inputs
@@ -35,12 +42,19 @@ set_input_delay -clock sclk 0.0 [get_ports rst_n]
 set_max_delay 5.0 -ignore_clock_latency -from [get_ports rst_n]
 set_false_path -hold -from [get_ports rst_n]
 
+# sen also clears the bit count while it is low, through an AND gate with rst_n into the
+# counter's reset pins. Its release at the start of a frame keeps both the recovery and the
+# removal check against the rising edge of sclk, from the input delays above, because the master
+# moves sen only after a falling edge. Its assertion at the end of a frame is not timed, because
+# valid reads the count only at a rising edge of sclk, and sclk is low while sen falls.
+
 #---------------------------------------------------------------
 # outputs
 #---------------------------------------------------------------
-# The master samples sdo on the next rising edge of sclk with 5 ns of setup, board delay included.
+# sdo changes on the falling edge of sclk. The master samples it on the next rising edge with
+# 5 ns of setup and 5 ns of hold, board delay included.
 set_output_delay -clock sclk -max 5.0 [get_ports sdo]
-set_output_delay -clock sclk -min 0.0 [get_ports sdo]
+set_output_delay -clock sclk -min -5.0 [get_ports sdo]
 
 # trim drives static levels into the bias DAC and must settle within 10 ns of sen falling.
 set_output_delay -clock sen -clock_fall -max 30.0 [get_ports {trim[*]}]
