@@ -1,8 +1,8 @@
 #---------------------------------------------------------------
 # register_dac.py       trim register driving the DAC, transient
 #---------------------------------------------------------------
-"""The trim register, run by Icarus in ngspice's d_cosim, shifts code 0 and then code 7 into the
-LNA's trim pins through the kit's buffers at vdig, and the stage currents follow."""
+"""The trim register, run by Icarus in ngspice's d_cosim, shifts codes 4, 1, 0 and 7 into the
+LNA's trim pins through the flow's output cells at vdig, and the stage currents follow."""
 import os
 import subprocess
 import sys
@@ -18,12 +18,24 @@ LAG = 5.0             # last falling sclk edge to sen low
 EDGE = 1.0            # every source edge, 0 to 100 %
 RESET_START = 20.0
 RESET_END = 100.0
-FRAME_ZERO = 250.0
+FIRST_FRAME = 250.0
 SETTLE = 400.0        # after sen falls, before the next frame or the end
 WINDOW = 100.0        # averaging window at the end of each settle
 SOURCE_OHM = 200.0    # output resistance of the tester's drivers
 RESET_CODE = 3
 HANG_SECONDS = 600
+
+# Codes 4 and 1 read differently with the bits in either order, so a reversed or swapped pin
+# mapping shows. Codes 0 and 7 set the current ratios.
+FRAMES = (("code4", 4), ("code1", 1), ("code0", 0), ("code7", 7))
+
+# the cell that the flow places on each output (flow bench, commit c86c295)
+OUTPUT_CELLS = {
+    "sdo": "sg13g2_buf_1",
+    "trim2": "sg13g2_buf_8",
+    "trim1": "sg13g2_buf_8",
+    "trim0": "sg13g2_buf_1",
+}
 
 # The ammeters sit between the core's collector feeds (R_c) and the load lines, so each reads
 # its stage's collector current.
@@ -68,24 +80,36 @@ def pwl(steps, high):
     return " ".join(f"{t:g}n {v:g}" for t, v in points)
 
 
+def bits_of(code):
+    """The three bits of `code`, MSB first."""
+    return [(code >> shift) & 1 for shift in (2, 1, 0)]
+
+
 def stimulus(vdig):
-    """Source lines of rst_n, sclk, sen and sdi, and the ends of the three windows (ns)."""
-    sen0, sdi0, sclk0, fall0 = frame_edges(FRAME_ZERO, [0, 0, 0])
-    frame_seven = fall0 + SETTLE
-    sen7, sdi7, sclk7, fall7 = frame_edges(frame_seven, [1, 1, 1])
+    """Source lines of rst_n, sclk, sen and sdi, and the end of each window (ns): the reset
+    window, then one for each of FRAMES."""
     waves = {
         # rst_n starts high and then pulses low: d_cosim sends Icarus no event for an input
         # that is low from time 0, so a reset held from the start never reaches the register.
         "rst_n": [(0.0, 1), (RESET_START, 0), (RESET_END, 1)],
-        "sclk": sclk0 + sclk7,
-        "sen": sen0 + sen7,
-        "sdi": sdi0 + sdi7,
+        "sclk": [],
+        "sen": [],
+        "sdi": [],
     }
+    ends = {"reset": FIRST_FRAME}
+    start = FIRST_FRAME
+    for label, code in FRAMES:
+        sen, sdi, sclk, fall = frame_edges(start, bits_of(code))
+        waves["sen"] += sen
+        waves["sdi"] += sdi
+        waves["sclk"] += sclk
+        start = fall + SETTLE
+        ends[label] = start
+
     lines = []
     for name, steps in waves.items():
         lines.append(f"V{name} {name}_src 0 PWL({pwl(steps, vdig)})")
         lines.append(f"R{name} {name}_src {name} {SOURCE_OHM:g}")
-    ends = {"reset": FRAME_ZERO, "code0": frame_seven, "code7": fall7 + SETTLE}
     return lines, ends
 
 
@@ -95,7 +119,7 @@ def deck(env, vdig, image, stdcells):
     folder = Path(env["SIGNOFF_DIR"])
     (folder / "levels.spice").write_text(lb.levels_above_core() + "\n")
     sources, ends = stimulus(vdig)
-    stop = ends["code7"]
+    stop = max(ends.values())
 
     # the code read off the trim pins, and the stage currents, at the end of each window
     windows = []
@@ -108,7 +132,7 @@ def deck(env, vdig, image, stdcells):
             f"+ 2*(trim1_{label}_v gt {vdig / 2:g}) + (trim0_{label}_v gt {vdig / 2:g})",
             f"echo \"pins_{label} = $&pins_{label}\"",
         ]
-        if label != "reset":
+        if label in ("code0", "code7"):
             windows += [f"meas tran ic1_{label}_a avg i(Vic1) {span}",
                         f"meas tran ic3_{label}_a avg i(Vic3) {span}"]
 
@@ -141,17 +165,21 @@ def deck(env, vdig, image, stdcells):
         "* input buffers at vdig, then bridges into the register",
         *(f"Xin_{name} {name}_buf {name} vdig 0 sg13g2_buf_1" for name in ("rst_n", "sclk", "sen", "sdi")),
         "Ain [rst_n_buf sclk_buf sen_buf sdi_buf] [rst_n_d sclk_d sen_d sdi_d] input_bridge",
-        f".model input_bridge adc_bridge in_low={0.4 * vdig:g} in_high={0.6 * vdig:g}",
+        # One threshold and no band between 0 and 1: a sample inside the band reaches Icarus as
+        # x, and 0 to x to 1 is two rising edges, which the register counts as two bits.
+        f".model input_bridge adc_bridge in_low={vdig / 2:g} in_high={vdig / 2:g}",
         "",
         "* the register in Icarus",
         "Areg [rst_n_d sclk_d sen_d sdi_d] [sdo_d trim2_d trim1_d trim0_d] register",
-        f".model register d_cosim simulation=\"ivlng\" sim_args=[\"{image}\"]",
+        # The image is named without its folder, where ngspice runs, because ngspice lowers the
+        # case of the model's strings.
+        f".model register d_cosim simulation=\"ivlng\" sim_args=[\"{image.name}\"]",
         "",
-        "* output bridges at vdig, then the kit's buffers onto the trim pins",
+        "* output bridges at vdig, then the flow's output cells onto the pins",
         "Aout [sdo_d trim2_d trim1_d trim0_d] [sdo_r trim2_r trim1_r trim0_r] output_bridge",
         f".model output_bridge dac_bridge out_low=0 out_high={vdig:g} out_undef={vdig / 2:g}"
         " t_rise=0.2n t_fall=0.2n",
-        *(f"Xout_{pin} {pin} {pin}_r vdig 0 sg13g2_buf_2" for pin in ("sdo", "trim2", "trim1", "trim0")),
+        *(f"Xout_{pin} {pin} {pin}_r vdig 0 {cell}" for pin, cell in OUTPUT_CELLS.items()),
         "Csdo sdo 0 50f",
         "",
         ".control",
@@ -173,6 +201,14 @@ def without_code_pins(text):
     if sorted(w.split()[0].lower() for w in dropped) != ["vt0", "vt1", "vt2", "xdut"]:
         raise SystemExit("benches/lna122_fixture.spice no longer has Vt2, Vt1, Vt0 and Xdut")
     return "\n".join(kept)
+
+
+def check_register_loaded(log):
+    """Fail when the log shows that Icarus could not load the register. d_cosim then leaves its
+    outputs low and the run goes on."""
+    for line in log.splitlines():
+        if "unable to open input file" in line.lower():
+            raise logic.BenchError(f"Icarus did not load the register: {line.strip()}")
 
 
 def compile_register(folder):
@@ -199,13 +235,14 @@ def main():
     folder = Path(env["SIGNOFF_DIR"])
     image = compile_register(folder)
     expect = [f"{stage}_{label}_ma" for stage in ("ic1", "ic3") for label in ("code0", "code7")]
-    expect += ["ic1_ratio", "ic3_ratio", "pins_reset", "pins_code0", "pins_code7"]
+    expect += ["ic1_ratio", "ic3_ratio", "pins_reset"] + [f"pins_{label}" for label, _ in FRAMES]
     bench = folder / "bench.sp"
     bench.write_text(deck(env, vdig, image, stdcells))
 
-    # ngspice waits for ever when Icarus cannot load the register, so the run has a time-out,
-    # which fails the bench like any other bad run.
-    _, figures = lb.spicerun.run(bench, folder, expect=expect, timeout=HANG_SECONDS)
+    # When Icarus cannot load the register, ngspice may wait for ever or run on with the outputs
+    # low. The time-out fails the first case, and the log check the second.
+    log, figures = lb.spicerun.run(bench, folder, expect=expect, timeout=HANG_SECONDS)
+    check_register_loaded(log)
     lb.emit({name: figures[name] for name in expect})
 
 

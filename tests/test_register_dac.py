@@ -43,13 +43,43 @@ def test_pwl_known_answer():
     assert rd.pwl([(5.0, 0), (10.0, 1)], 1.08) == "0n 0 10n 0 11n 1.08"
 
 
-def test_stimulus_shifts_zero_then_seven():
+def test_bits_msb_first():
+    assert rd.bits_of(4) == [1, 0, 0]
+    assert rd.bits_of(1) == [0, 0, 1]
+    assert rd.bits_of(6) == [1, 1, 0]
+
+
+def test_codes_show_a_reversed_mapping():
+    codes = [code for _, code in rd.FRAMES]
+    reversed_codes = [int("".join(map(str, rd.bits_of(code)))[::-1], 2) for code in codes]
+    assert any(code != back for code, back in zip(codes, reversed_codes))
+    assert {0, 7} <= set(codes)
+
+
+def test_stimulus_shifts_every_frame():
     lines, ends = rd.stimulus(1.2)
     sources = {line.split()[0]: line for line in lines if line.startswith("V")}
     assert sorted(sources) == ["Vrst_n", "Vsclk", "Vsdi", "Vsen"]
-    assert sources["Vsclk"].count(" 1.2") == 12          # six rising and six falling edges
-    assert ends["reset"] < ends["code0"] < ends["code7"]
-    assert ends["code7"] - ends["code0"] == pytest.approx(rd.SETTLE + 3 * 2 * rd.HALF + rd.LEAD + rd.LAG - rd.HALF)
+    frames = len(rd.FRAMES)
+    assert sources["Vsclk"].count(" 1.2") == 2 * 3 * frames     # a rising and a falling edge a bit
+    assert sources["Vsen"].count(" 1.2") == 2 * frames
+    assert list(ends) == ["reset"] + [label for label, _ in rd.FRAMES]
+    times = list(ends.values())
+    assert times == sorted(times)
+    frame = rd.LEAD + 3 * 2 * rd.HALF - rd.HALF + rd.LAG
+    assert all(b - a == pytest.approx(frame + rd.SETTLE) for a, b in zip(times[1:], times[2:]))
+
+
+def test_sdi_carries_each_code_at_the_rising_edges():
+    sen, sdi, sclk, _ = rd.frame_edges(0.0, rd.bits_of(4))
+    rises = [t for t, level in sclk if level == 1]
+    level_at = lambda time: [level for t, level in sdi if t <= time][-1]
+    assert [level_at(r) for r in rises] == [1, 0, 0]
+
+
+def test_output_cells_cover_every_output():
+    assert list(rd.OUTPUT_CELLS) == ["sdo", "trim2", "trim1", "trim0"]
+    assert all(cell.startswith("sg13g2_buf_") for cell in rd.OUTPUT_CELLS.values())
 
 
 # ---------------------------------------------------------------- fixture and top level
@@ -84,6 +114,18 @@ def test_top_level_is_the_chip_with_ammeters():
 
 
 # ---------------------------------------------------------------- register in d_cosim
+
+def test_register_not_loaded_fails():
+    log = ("Initial Transient Solution\n"
+           "/tmp/run/lna122_trim.vvp: Unable to open input file.\n"
+           "pins_reset = 0\n")
+    with pytest.raises(logic.BenchError, match="did not load the register"):
+        rd.check_register_loaded(log)
+
+
+def test_register_loaded_passes():
+    rd.check_register_loaded("Initial Transient Solution\npins_reset = 3\n")
+
 
 def test_register_in_cosim_reads_back_and_loads(tmp_path):
     for name in ("iverilog", "vvp", "ngspice"):

@@ -3,6 +3,8 @@ trim register in d_cosim, without the kit
 * trim_cosim.cir        register read back through d_cosim
 *---------------------------------------------------------------
 * A reset pulse, then code 5 (101) shifted in MSB first while code 3 reads back on sdo.
+* sdo is read 5 ns after each rising edge of sclk, the master's hold time, and must
+* still hold its bit.
 * lna122_trim.vvp must be compiled into the folder that ngspice runs in.
 
 * tester, 1.2 V
@@ -31,9 +33,9 @@ meas tran t0_reset find v(trim0) at=90n
 meas tran t2_frame find v(trim2) at=240n
 meas tran t1_frame find v(trim1) at=240n
 meas tran t0_frame find v(trim0) at=240n
-meas tran sdo_first  find v(sdo) at=105n
-meas tran sdo_second find v(sdo) at=125n
-meas tran sdo_third  find v(sdo) at=145n
+meas tran sdo_first  find v(sdo) at=115n
+meas tran sdo_second find v(sdo) at=135n
+meas tran sdo_third  find v(sdo) at=155n
 let code_reset = 4*(t2_reset gt 0.6) + 2*(t1_reset gt 0.6) + (t0_reset gt 0.6)
 let code_frame = 4*(t2_frame gt 0.6) + 2*(t1_frame gt 0.6) + (t0_frame gt 0.6)
 let read_back = 4*(sdo_first gt 0.6) + 2*(sdo_second gt 0.6) + (sdo_third gt 0.6)
