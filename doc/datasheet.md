@@ -43,9 +43,9 @@ The ports of the trim register (module lna122_trim in rtl/lna122_trim.sv) are li
 |---|---|---|
 | rst_n | input | asynchronous reset, active low, sets code 3 |
 | sclk | input | serial clock, up to 50 MHz |
-| sen | input | frame enable, high during a frame |
+| sen | input | frame enable, high during a frame of three bits |
 | sdi | input | serial data, MSB first, sampled on the rising edge of sclk |
-| sdo | output | read-back, the previous code leaves first |
+| sdo | output | read-back, changed on the falling edge of sclk |
 | trim[2:0] | output | trim code to the DAC |
 
 ## 3. Operating conditions
@@ -128,11 +128,21 @@ The target G_t is 14.24 dB at 27 C. The window on the extracted core is shown be
 
 ## 7. Trim register
 
-The register shifts sdi into a 3-bit shadow register on each rising edge of sclk while sen is high,
-MSB first. The falling edge of sen loads the shadow register into the code register, whose outputs
-trim[2:0] drive the DAC switches. sclk must be low while sen falls. sdo carries the shadow
-register's MSB, so the first three bits of a frame read back the code loaded by the previous one.
-rst_n sets both registers to code 3 at once.
+The register takes frames on sclk, sen and sdi. A frame starts when sen rises, and while sen is
+high sdi is sampled on each rising edge of sclk, MSB first. When sen falls after exactly three
+rising edges, the three bits become the code on trim[2:0], which drives the DAC switches. A frame
+of any other length leaves the code unchanged. A pulse on sen over a running sclk, such as a frame
+for another receiver on a shared bus, is therefore ignored unless it spans exactly three rising
+edges. sclk must be low while sen falls, and it may run while sen is low.
+
+sdo changes on each falling edge of sclk to the third-last bit received. The master samples it on
+the rising edges, so the first three bits of a frame read back the last three bits received, MSB
+first, with half a period of hold. After a loaded frame these bits are the code. After a frame of
+another length they are the last bits of that frame, which the code does not hold.
+
+rst_n is asynchronous. It sets the code to 3, sets the bits that read back to 011 and ends a frame
+in progress. Bits received after rst_n rises count as a new frame, so the code stays 3 until a
+whole frame of three bits arrives.
 
 The frame timing at the 50 MHz limit is listed below.
 
@@ -141,33 +151,48 @@ The frame timing at the 50 MHz limit is listed below.
 | sclk period | 20 | ns |
 | sen high before the first rising edge of sclk | 10 | ns |
 | last rising edge of sclk before sen falls | 10 | ns |
+| sen low between frames | 10 | ns |
 | rst_n low | 10 | ns |
+| rst_n high before a rising edge of sclk | 5 | ns |
+| sdo valid before a rising edge of sclk, at the master | 5 | ns |
+| sdo held after a rising edge of sclk, at the master | 5 | ns |
 
-The register was taken through the kit's stock OpenROAD flow (`make flow`) and timed at the slow
-(1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5 % derate by the flow bench
-(`signoff sim signoff/lna122.toml flow --corner tt`, commit 6c863a7). The results are listed below.
+The register was taken through the kit's stock OpenROAD flow and timed at the slow (1.08 V,
+125 C) and fast (1.32 V, -40 C) Liberty corners with a 5 % derate by the flow bench
+(`signoff sim signoff/lna122.toml flow --corner tt`, commit c86c295). Each trim output is loaded
+with its DAC switch gates from the extracted core at tt plus 25 % for the wire and the slow
+capacitance corner (0.60, 0.33 and 0.18 pF on trim[2], trim[1] and trim[0]). The clear of the bit
+count by sen is held to recovery and removal against sclk. The results are listed below.
 
 | figure | slow | fast | limit |
 |---|---|---|---|
-| setup slack | 4.424 ns | 4.766 ns | at least 0 ns |
-| hold slack | 0.478 ns | 0.199 ns | at least 0 ns |
+| setup slack | 4.220 ns | 4.678 ns | at least 0 ns |
+| hold slack | 0.453 ns | 0.191 ns | at least 0 ns |
 | routing, antenna and electrical violations | 0 | | 0 |
 
-The routed block holds 39 standard cells in a 140 by 140 um die. The self-checking testbench compares
-the register with a model at every sclk edge over 2000 random frames of 0 to 9 bits from a fixed seed,
-resets inside frames included, and finds no mismatch in 76180 comparisons. After reset no output is
-unknown in Icarus.
+The routed block holds 53 standard cells in a 140 by 140 um die. The flow places sg13g2_buf_8 on
+trim[2] and trim[1], and sg13g2_buf_1 on trim[0] and sdo. Its clock tree is built without latency
+balancing, because sen reaches the bit counter's reset pins.
 
-In the register-DAC bench the register runs in Icarus inside ngspice, its outputs drive the trim pins
-through the kit's sg13g2_buf_2 at vdig, and codes 0 and 7 are shifted in through real edges
-(`signoff sim signoff/lna122.toml register_dac`, extracted core). The stage currents follow as
-listed below.
+The self-checking testbench (`signoff sim signoff/lna122.toml logic --corner tt`, commit 443186d)
+compares the register at every sclk edge with a model written from the description above. Its
+directed cases are stray sen pulses over a running sclk, frames of 1, 2 and 4 bits, a reset
+inside a frame, a reset released 0.5 ns before sen falls and the read-back of every code bit by
+bit. 2000 random frames of 0 to 9 bits from a fixed seed follow, some with a reset inside. The
+testbench finds no mismatch in 76635 comparisons. After reset no output is unknown in Icarus
+(`signoff sim signoff/lna122.toml reset --corner tt`, 10 checks).
 
-| corner | stage 1, code 0 | stage 1, code 7 | stage 2, code 0 | stage 2, code 7 |
-|---|---|---|---|---|
-| tt | 6.06 mA | 3.02 mA | 7.12 mA | 1.12 mA |
-| slow | 4.69 mA | 2.33 mA | 5.51 mA | 0.87 mA |
-| fast | 7.31 mA | 3.63 mA | 8.59 mA | 1.35 mA |
+In the register-DAC bench the register runs in Icarus inside ngspice, and its outputs drive the
+trim pins through the flow's output cells at vdig. After a reset, codes 4, 1, 0 and 7 are shifted
+in through real edges (`signoff sim signoff/lna122.toml register_dac`, commit a8deb74, extracted
+core). At every corner the pins read 3 after reset and the code sent after each frame, so a
+reversed or swapped pin order would show. The stage currents at codes 0 and 7 are listed below.
+
+| corner | stage 1, code 0 | stage 1, code 7 | stage 1 ratio | stage 2, code 0 | stage 2, code 7 | stage 2 ratio |
+|---|---|---|---|---|---|---|
+| tt | 6.06 mA | 3.02 mA | 0.498 | 7.12 mA | 1.12 mA | 0.157 |
+| slow | 4.69 mA | 2.33 mA | 0.497 | 5.51 mA | 0.87 mA | 0.158 |
+| fast | 7.31 mA | 3.63 mA | 0.496 | 8.59 mA | 1.35 mA | 0.157 |
 
 ## 8. Layout
 
