@@ -28,8 +28,8 @@ module lna122_trim #(
     end
 
     // bits of the frame, saturating at 3
-    // The count is cleared while sen is low. sen rises and falls at least half a sclk period away
-    // from a rising edge, which the SDC times as recovery and removal on the clear.
+    // The count is cleared while sen is low. The master moves sen only after a falling edge of
+    // sclk, and the SDC times the release of the clear for recovery and removal.
     assign frame_n = sen & rst_n;
 
     always_ff @(posedge sclk or negedge frame_n) begin

@@ -32,8 +32,9 @@ module lna122_trim_tb;
     //-----------------------------------------------------------
     // reference model
     //-----------------------------------------------------------
-    // Written from the datasheet's description of the register: the bits received while sen is
-    // high, the number of them in the current frame, the code, and the read-back pin.
+    // Written from the register's description in the datasheet (section 7), not from the RTL.
+    // It keeps every bit received while sen is high, the number of them in the current frame,
+    // the code and the read-back pin.
     logic received[$];
     int   frame_bits;
     logic [2:0] model_trim;
