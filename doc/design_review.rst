@@ -167,3 +167,61 @@ so in the last column and stands in ``signoff/pending``.
      - clamped only when the code leaves the gain further from G_t than half a step.
      - ``trim_clamped`` row at tt, slow and fast with ten samples; ``tests/test_trim.py`` holds the
        rule at codes 0, 3 and 7.
+
+2. Trim register
+----------------
+
+The register, its testbenches, its flow constraints and the register-DAC bench were reviewed once
+they ran, from the specification, the plan and the sources alone. Each finding below was shown with
+a failing case in Icarus, OpenSTA or ngspice, and each is fixed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - L1
+     - A stray sen pulse across one sclk rise, with sdi at 1 for another receiver, moved the code
+       from 3 to 7; a frame cut after two bits loaded leftover bits. The testbench's model copied
+       the RTL, so it agreed.
+     - high
+     - A 2-bit count of sclk rises, cleared while sen or rst_n is low, and a valid flag set at the
+       third rise. trim loads on the falling edge of sen only when valid, so any frame other than
+       exactly three bits leaves it unchanged.
+     - ``logic`` bench: a reference model written from the datasheet's description, directed
+       stray-pulse case and frames of 1, 2 and 4 bits (the old RTL gives 14823 failures);
+       ``logic_failures`` row.
+   * - L2
+     - The SDC put 10 fF on trim[2:0], where the DAC's switch gates are 0.14 to 0.48 pF, so the
+       flow fitted buf_1 cells that broke max capacitance and slew at slow on the real load.
+     - medium
+     - set_load of 0.60, 0.33 and 0.18 pF (pin capacitance plus 25 %); the flow places buf_8 on
+       trim[2] and trim[1]. The register-DAC bench drives the pins with the same cells.
+     - ``flow`` bench (no slew, capacitance or fanout violation at slow or fast);
+       ``flow_violations`` row.
+   * - L3
+     - The register-DAC bench shifted only codes 0 and 7, which read the same in either bit
+       order, so a reversed register-to-DAC mapping passed.
+     - medium
+     - Codes 4 and 1 are shifted ahead of 0 and 7, and rows hold the pins read at reset and after
+       each frame to the code sent. An input bridge band that counted one edge twice was removed.
+     - ``register_dac_pins_*`` rows at every corner; planted fault ``trim_pins_reversed``.
+   * - L4
+     - A reset inside a frame held only until the frame ended, so frame 000 with a reset after its
+       first bit loaded code 4.
+     - low
+     - rst_n clears the bit count, so an incomplete frame after reset loads nothing.
+     - ``logic`` bench: directed reset-inside-a-frame case and a reset released just before sen
+       falls.
+   * - L5
+     - sdo changed 0.29 ns after the rising sclk edge at which the master samples it, so read-back
+       needed a master with no hold time.
+     - low
+     - sdo comes from a flop on the falling edge of sclk, and the SDC holds it to a 5 ns master
+       hold.
+     - ``flow`` bench (hold slack on sdo 5.27 ns at fast); ``logic`` bench checks read-back bit by
+       bit.
