@@ -1,0 +1,65 @@
+#---------------------------------------------------------------
+# model_fit_sweep.py    make model-fits: the model at three corners
+#---------------------------------------------------------------
+"""make model-fits: the model_fit bench at slow, tt and fast through signoff sim, collected in
+model/lna122_fits.json, which make trim-table and make model-spread read."""
+import json
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from model import lna122_model as lm  # noqa: E402
+
+OUT = ROOT / "build/model_fits"
+FITS = ROOT / "model/lna122_fits.json"
+CONFIG = "signoff/lna122.toml"
+CORNERS = ("slow", "tt", "fast")
+
+
+def signoff_sim(corner):
+    out = OUT / corner
+    command = ["signoff", "sim", CONFIG, "model_fit", "--corner", corner, "-j", "1",
+               "--out", str(out.relative_to(ROOT))]
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    (OUT / f"{corner}.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise SystemExit(f"model-fits: {' '.join(command)} failed (exit {done.returncode}); "
+                         f"see {OUT / (corner + '.log')}")
+    path = out / "spec" / "model_fit" / corner / "model_fit.json"
+    try:
+        return " ".join(command), json.loads(path.read_text())
+    except (OSError, json.JSONDecodeError) as exc:
+        raise SystemExit(f"model-fits: cannot read {path} ({exc})") from exc
+
+
+def revision():
+    """The last commit that touched what the fits depend on, and whether the tree differs from it."""
+    paths = ["cells", "layout", "benches/lna122_fixture.spice", "benches/model_blocks.py",
+             "benches/model_fit.py", "model/lna122_model.py"]
+    try:
+        commit = subprocess.run(["git", "log", "-1", "--format=%h", "--", *paths], cwd=ROOT,
+                                capture_output=True, text=True, check=True).stdout.strip()
+        dirty = subprocess.run(["git", "status", "--porcelain", "--", *paths], cwd=ROOT,
+                               capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError) as exc:
+        raise SystemExit(f"model-fits: cannot read the revision from git ({exc})") from exc
+    return commit + (" with uncommitted changes" if dirty else "")
+
+
+def main():
+    OUT.mkdir(parents=True, exist_ok=True)
+    result = {"generated": "by make model-fits (benches/model_fit_sweep.py); never edit by hand",
+              "revision": revision(), "commands": [], "corners": {}}
+    for corner in CORNERS:
+        command, data = signoff_sim(corner)
+        lm.CornerModel(data)
+        result["commands"].append(command)
+        result["corners"][corner] = data
+    FITS.write_text(json.dumps(result, indent=1) + "\n")
+    print(f"model-fits: {FITS.relative_to(ROOT)} from revision {result['revision']}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,237 @@
+#---------------------------------------------------------------
+# test_model.py         tests of the LNA model
+#---------------------------------------------------------------
+"""Tests of the model: the stage fit against a synthetic stage of known parameters, the bias laws,
+the model's error figure, its noise and its reading of the cells and fit files."""
+
+import math
+import shutil
+import tomllib
+
+import numpy as np
+import pytest
+from scipy.constants import k as K_BOLTZMANN
+
+from conftest import CASES, ROOT
+from model import lna122_model as lm
+from model import rfx
+
+T0 = 290.0
+
+
+# ---------------------------------------------------------------- synthetic stage
+
+def base_network(f, rg=11.0, rs=0.4, cap=180e-15, ind=10e-12):
+    """R_g between G and H, and a series R, C, L from H to ground."""
+    w = 2 * np.pi * f
+    y_shunt = 1 / (rs + 1 / (1j * w * cap) + 1j * w * ind)
+    y = np.zeros((len(f), 2, 2), complex)
+    y[:, 0, 0] = y[:, 1, 1] = 1 / rg
+    y[:, 0, 1] = y[:, 1, 0] = -1 / rg
+    y[:, 1, 1] += y_shunt
+    return y
+
+
+CAPS = [("B", None, 3.3e-15), ("C", None, 3.3e-15), ("E", "X", 1.8e-15), ("C", "X", 1.9e-15),
+        ("X", None, 1.9e-15), ("G", None, 1.5e-15), ("G", "X", 0.9e-15), ("H", None, 3.9e-15),
+        ("B", "E", 0.8e-15)]
+
+# Three currents of a stage like the extracted tt stage at 27 C.
+TRUTH = [
+    {"ic": 0.9e-3, "beta": 800.0, "gm": 0.0251, "cpi": 15.1e-15, "cmu": 1.93e-15, "rb": 29.2, "tau": 0.029e-12},
+    {"ic": 3.0e-3, "beta": 660.0, "gm": 0.0545, "cpi": 19.5e-15, "cmu": 1.99e-15, "rb": 27.9, "tau": 0.026e-12},
+    {"ic": 8.2e-3, "beta": 440.0, "gm": 0.0835, "cpi": 24.8e-15, "cmu": 2.16e-15, "rb": 24.9, "tau": 0.020e-12},
+]
+SHARED = {"rc": 10.6, "cmux": 5.1e-15, "ccs": 2.7e-15, "va": 120.0}
+
+
+@pytest.fixture(scope="module")
+def fitted():
+    f = lm.sweep_frequencies()
+    cbnet = base_network(f)
+    points = []
+    for truth in TRUTH:
+        y, _ = lm.stage_network(f, dict(truth, **SHARED), cbnet, CAPS)
+        points.append({"ic": truth["ic"], "beta": truth["beta"], "y": y})
+    return lm.fit_stage(f, points, cbnet, CAPS, 27.0)
+
+
+@pytest.mark.parametrize("name", ["gm", "cpi", "cmu", "rb"])
+def test_fit_recovers_a_known_stage(fitted, name):
+    params, _ = fitted
+    for truth, p in zip(TRUTH, params):
+        assert p[name] == pytest.approx(truth[name], rel=0.01)
+
+
+def test_fit_recovers_the_shared_elements(fitted):
+    params, rms = fitted
+    assert rms < 1e-3
+    for name in ("rc", "cmux", "ccs"):
+        assert params[0][name] == pytest.approx(SHARED[name], rel=0.02)
+    for truth, p in zip(TRUTH, params):
+        assert p["tau"] == pytest.approx(truth["tau"], abs=0.002e-12)
+
+
+def test_fit_tells_a_halved_gm(fitted):
+    f = lm.sweep_frequencies()
+    params, _ = fitted
+    halved = dict(params[1], gm=params[1]["gm"] / 2)
+    y_fit, _ = lm.stage_network(f, params[1], base_network(f), CAPS)
+    y_half, _ = lm.stage_network(f, halved, base_network(f), CAPS)
+    i = int(np.argmin(abs(f - lm.F122)))
+    assert abs(y_half[i, 1, 0]) < 0.7 * abs(y_fit[i, 1, 0])
+
+
+# ---------------------------------------------------------------- laws
+
+def test_laws_through_known_coefficients():
+    vt = lm.thermal_voltage(27.0)
+    n, re_, rk, tau_f, tau_k, cje = 1.05, 9.3, 60.0, 0.15e-12, 4e-12, 11e-15
+    points = []
+    for ic in (0.9e-3, 3e-3, 8.2e-3):
+        gm = 1 / (n * vt / ic + re_ + rk * ic)
+        points.append(dict(SHARED, ic=ic, beta=500.0, gm=gm, cpi=(tau_f + tau_k * ic) * gm + cje,
+                           cmu=2e-15, rb=25.0, tau=0.02e-12))
+    law = lm.laws(points, 27.0)
+    assert law["n"] == pytest.approx(n, rel=1e-9)
+    assert law["re"] == pytest.approx(re_, rel=1e-9)
+    assert law["tauF"] == pytest.approx(tau_f, rel=1e-9)
+    assert law["cje"] == pytest.approx(cje, rel=1e-9)
+    for point in points:
+        p = lm.at_current(law, point["ic"])
+        for name in ("gm", "cpi", "cmu", "rb", "tau", "beta"):
+            assert p[name] == pytest.approx(point[name], rel=1e-9)
+    assert lm.at_current(law, 2e-3)["gm"] == pytest.approx(1 / (n * vt / 2e-3 + re_ + rk * 2e-3), rel=1e-9)
+
+
+def test_temperature_parabola_is_exact_at_the_fits():
+    values = {-40.0: 1.0, 27.0: 3.0, 85.0: 2.0}
+    for temp, value in values.items():
+        assert lm.at_temperature(values, temp) == pytest.approx(value, abs=1e-12)
+    with pytest.raises(lm.ModelError):
+        lm.at_temperature({27.0: 1.0, 85.0: 2.0}, 50.0)
+
+
+# ---------------------------------------------------------------- the model's figure
+
+def model_row_limit():
+    limits = tomllib.loads((ROOT / "signoff/lna122.limits.toml").read_text())
+    return next(row["max"] for row in limits["spec"] if row["name"] == "model")
+
+
+@pytest.mark.parametrize("model_db", [10.0, 18.0], ids=["reads 4 dB low", "reads 4 dB high"])
+def test_gain_error_of_either_sign_fails_the_row(model_db):
+    error = lm.gain_error_db(model_db, 14.0)
+    assert error == pytest.approx(4.0)
+    assert error > model_row_limit()
+
+
+def test_gain_error_is_the_same_both_ways():
+    assert lm.gain_error_db(12.3, 14.0) == lm.gain_error_db(15.7, 14.0) == pytest.approx(1.7)
+    assert lm.gain_error_db(14.0, 14.0) == 0.0
+
+
+# ---------------------------------------------------------------- noise and lines
+
+@pytest.mark.parametrize("temp_k, resistor, shunt, expected", [
+    (T0, 50.0, False, 2.0),                      # F = 1 + R/Rs
+    (2 * T0, 50.0, False, 3.0),                  # twice as hot, twice the excess
+    (T0, 100.0, True, 1.5),                      # F = 1 + Rs/R
+])
+def test_passive_noise_figure(temp_k, resistor, shunt, expected):
+    f = np.array([lm.F122])
+    a = lm.abcd_shunt(f, 1 / resistor) if shunt else lm.abcd_series(f, resistor)
+    net = lm.passive(f, a, temp_k)
+    assert float(lm.noise_figure_db(net)[0]) == pytest.approx(10 * math.log10(expected), abs=1e-9)
+
+
+def test_noise_of_cascade_by_friis():
+    f = np.array([lm.F122])
+    pad = lm.passive(f, lm.abcd_series(f, 50.0), T0)
+    both = pad ** lm.passive(f, lm.abcd_series(f, 50.0), T0)
+    assert float(lm.noise_figure_db(both)[0]) == pytest.approx(10 * math.log10(3.0), abs=1e-9)
+
+
+def test_noise_figure_agrees_with_scikit_rf():
+    # scikit-rf carries an older Boltzmann constant, 1e-6 dB apart
+    f = np.array([lm.F122])
+    net = lm.passive(f, lm.abcd_series(f, 30.0) @ lm.abcd_shunt(f, 1 / 80.0 + 1j * 0.01), 350.0)
+    assert float(lm.noise_figure_db(net)[0]) == pytest.approx(float(10 * np.log10(np.real(net.nf(50.0)))[0]), abs=1e-5)
+
+
+def test_nodal_resistor_noise():
+    f = np.array([lm.F122])
+    net = lm.Nodal(f)
+    net.add(0, None, 1 / 40.0)
+    net.add(0, 1, 1 / 60.0)
+    net.add(1, None, 1 / 60.0)
+    net.source(0, None, 4 * K_BOLTZMANN * 300 / 40.0)
+    net.source(0, 1, 4 * K_BOLTZMANN * 300 / 60.0)
+    net.source(1, None, 4 * K_BOLTZMANN * 300 / 60.0)
+    for i in range(2, lm.SIZE):
+        net.add(i, None, 1.0)
+    y, cy = net.reduce([0])
+    # a passive one-port at one temperature: 4kT Re(Y), with Y = 1/40 + 1/120
+    assert float(y[0, 0, 0].real) == pytest.approx(1 / 40 + 1 / 120, rel=1e-12)
+    assert float(cy[0, 0, 0].real) == pytest.approx(4 * K_BOLTZMANN * 300 * (1 / 40 + 1 / 120), rel=1e-12)
+
+
+@pytest.mark.parametrize("z0, deg", [(50.0, 90.0), (88.0, 62.7)])
+def test_ladder_is_the_line(z0, deg):
+    f = np.array([lm.F122])
+    a = lm.ladder_abcd(f, z0, deg, 16, 15.0)
+    z_short = a[:, 0, 1] / a[:, 1, 1]
+    assert abs(z_short[0] / rfx.zin_shorted(z0, deg, f)[0] - 1) < 0.04
+
+
+# ---------------------------------------------------------------- reading the cells and fits
+
+def test_circuit_reads():
+    circuit = lm.read_circuit()
+    assert circuit["ladder"] == (16, 15.0)
+    assert circuit["lines"]["XTl1"] == (88.0, 16.2)
+    assert circuit["pads"]["Cpad"] == pytest.approx(20e-15)
+    assert set(circuit["blocks"]) == {"XCin", "XCf1", "XCl1", "XCis", "XCf3", "XCl2", "XCout",
+                                      "XRc1", "XRc2", "cbnet"}
+    assert "npn13G2" not in circuit["blocks"]["cbnet"]
+
+
+def cells_with(tmp_path, name, case):
+    cells = tmp_path / "cells"
+    shutil.copytree(ROOT / "cells", cells)
+    shutil.copy(CASES / case, cells / name)
+    return cells
+
+
+@pytest.mark.parametrize("case, message", [
+    ("model_net_extra.spice", "lacks"),
+    ("model_net_moved.spice", "must follow"),
+])
+def test_changed_network_fails(tmp_path, case, message):
+    with pytest.raises(lm.ModelError, match=message):
+        lm.read_circuit(cells_with(tmp_path, "lna122_net.spice", case))
+
+
+def test_missing_cells_fail(tmp_path):
+    with pytest.raises(lm.ModelError, match="cannot read"):
+        lm.read_circuit(tmp_path)
+
+
+def test_wiring_caps_need_the_stage_nets():
+    with pytest.raises(lm.ModelError, match="not named as the model expects"):
+        lm.wiring_caps(CASES / "model_netlist_renamed.spice")
+
+
+@pytest.mark.parametrize("text", ["fF", "", "x20", "1.2.3"])
+def test_garbled_spice_number_fails(text):
+    with pytest.raises(lm.ModelError):
+        lm.spice_number(text)
+
+
+@pytest.mark.parametrize("case, message", [
+    ("model_fits_cut.json", "not readable JSON"),
+    ("no_such_fits.json", "cannot read"),
+])
+def test_garbled_fit_file_fails(case, message):
+    with pytest.raises(lm.ModelError, match=message):
+        lm.load_fits(CASES / case)
