@@ -7,7 +7,8 @@ GDS := build/gds/lna122_core.gds
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: sim test venv layout layout-png clean recentre crossings window trim-table ideal-spread
+.PHONY: sim test venv layout layout-png clean recentre crossings window trim-table ideal-spread \
+	model-fits model-spread
 
 venv: .venv/.done
 .venv/.done: requirements.txt
@@ -42,12 +43,22 @@ crossings: venv layout
 	signoff extract signoff/lna122_core.toml
 	$(PY) benches/crossings.py
 
-# trim window at slow, tt and fast, and the table made from it
+# trim window at slow, tt and fast, with mismatch samples; results in build/window
 window: venv
 	$(PY) benches/window_sweep.py
 
+# the model fitted at slow, tt and fast (a few minutes), committed as model/lna122_fits.json
+model-fits: venv layout
+	$(PY) benches/model_fit_sweep.py
+
+# the one trim table, from the committed model fits
 trim-table: venv
 	$(PY) model/generate_trim_table.py
+
+# S21 and NF against stage current and temperature from the committed model fits; results in
+# build/model_spread
+model-spread: venv
+	$(PY) model/model_spread.py
 
 # the spread rows' samples with an ideal per-die search in place of the table
 ideal-spread: venv

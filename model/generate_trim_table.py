@@ -1,11 +1,13 @@
 #---------------------------------------------------------------
 # generate_trim_table.py  make trim-table: the one trim table
 #---------------------------------------------------------------
-"""make trim-table: model/trim_table.toml from the window sweeps of slow, tt and fast together.
+"""make trim-table: model/trim_table.toml from the model's fits of slow, tt and fast together.
 
-The rule:
-- G_t is the slow die's gain at code 0, 27 C and 2.5 V, less twice the standard deviation of
-  that gain over its mismatch samples.
+The model (model/lna122_fits.json, made by make model-fits) gives each corner's window: S21 at
+122 GHz and 2.5 V at every code, at 27, -40 and 85 C. The rule:
+- G_t is the slow die's gain at code 0, 27 C and 2.5 V, less a margin for mismatch. The model
+  carries no mismatch, so the margin is MODEL_MARGIN_DB below. A window sweep with mismatch
+  samples (make window) gives it as twice the standard deviation of that gain.
 - A die is known to the tester only by its gain m at the reset code. Its gain at any code and
   temperature is taken from the three corners' windows, interpolated linearly in m between
   neighbouring corners and extended along the end segments beyond them.
@@ -28,14 +30,20 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
+from model import lna122_model as lm  # noqa: E402
 from model import trim  # noqa: E402
 
-WINDOW = ROOT / "build/window/window.json"
+FITS = ROOT / "model/lna122_fits.json"
 CORNERS = ("slow", "tt", "fast")
 TEMPS = ("gain27", "gaincold", "gainhot")
 MARGIN_SD = 2.0
 BETAS = np.round(np.arange(0.0, 0.2501, 0.005), 6)
 DIES = 2001                     # dies spaced evenly in m from slow to fast, for the spreads
+
+# Twice the standard deviation of the slow die's code-0 gain over ten mismatch samples, from
+# the window sweeps of commit 2de4668's circuit on the extracted core (make window). Redo it
+# with make window after a change to the matched devices.
+MODEL_MARGIN_DB = 0.543
 
 
 class WindowError(ValueError):
@@ -140,19 +148,24 @@ def predicted_spreads(family, table_thresholds):
     return spreads
 
 
-def generate(window):
-    """{target_db, reset_code, thresholds_db, beta, margin_db, spreads, m}, from window.json."""
+def generate(window, margin_db=None):
+    """{target_db, reset_code, thresholds_db, beta, margin_db, spreads, m}, from windows in the
+    form of make window's window.json. G_t's margin comes from the slow samples, or is margin_db."""
     try:
         reset = int(window["reset_code"])
         corners = window["corners"]
         nominal = {c: corners[c]["nominal"] for c in CORNERS}
-        slow_samples = corners["slow"]["samples"]
+        slow_samples = corners["slow"]["samples"] if margin_db is None else None
     except (KeyError, TypeError, ValueError) as exc:
         raise WindowError(f"window sweeps incomplete ({exc!r})") from exc
     if reset not in trim.CODES:
         raise WindowError(f"reset code {reset} is not 0 to 7")
     family = Family(nominal, reset)
-    target, margin = target_db(nominal["slow"], slow_samples)
+    if margin_db is None:
+        target, margin = target_db(nominal["slow"], slow_samples)
+    else:
+        margin = float(margin_db)
+        target = float(nominal["slow"]["gain27_code0"]) - margin
 
     nearest = [trim.nearest_code(dict(enumerate(family.gains["gain27"][i])), target) for i in range(3)]
     best = None
@@ -175,13 +188,36 @@ def generate(window):
             "beta": beta, "margin_db": margin, "spreads": spreads, "m": family.m.tolist()}
 
 
+def model_window(fits):
+    """Windows in the form of window.json from the model's fits: S21 at every code and at 27,
+    -40 and 85 C, 2.5 V, with each corner's own stage currents."""
+    try:
+        corners = {c: lm.CornerModel(fits["corners"][c]) for c in CORNERS}
+    except (KeyError, TypeError) as exc:
+        raise WindowError(f"model fits incomplete ({exc!r})") from exc
+    except lm.ModelError as exc:
+        raise WindowError(f"model fits: {exc}") from exc
+    window = {"reset_code": trim.RESET_CODE, "circuit": fits.get("revision", "unknown"),
+              "commands": fits.get("commands", []), "corners": {}}
+    for name, model in corners.items():
+        nominal = {}
+        for key, temp in (("gain27", trim.TRIM_TEMP), ("gaincold", -40.0), ("gainhot", 85.0)):
+            for code in trim.CODES:
+                try:
+                    nominal[f"{key}_code{code}"] = model.s21_db(temp, *model.stage_currents(code, temp))
+                except lm.ModelError as exc:
+                    raise WindowError(f"model fits, {name}: {exc}") from exc
+        window["corners"][name] = {"nominal": nominal}
+    return window
+
+
 def table_text(result, window):
     lines = [
         "#---------------------------------------------------------------",
         "# trim_table.toml      production trim table, generated",
         "#---------------------------------------------------------------",
-        "# Generated by make trim-table (model/generate_trim_table.py) from build/window/window.json,",
-        f"# made by make window on circuit {window.get('circuit', 'unknown')} with:",
+        "# Generated by make trim-table (model/generate_trim_table.py) from model/lna122_fits.json,",
+        f"# made by make model-fits at revision {window.get('circuit', 'unknown')} with:",
     ]
     lines += [f"#   {c}" for c in window.get("commands", [])]
     lines += [
@@ -190,11 +226,11 @@ def table_text(result, window):
         "# Basis, in dB at 27 C and 2.5 V unless stated:",
         "#   gain at the reset code (slow, tt, fast)   "
         + ", ".join(f"{x:.3f}" for x in result["m"]),
-        f"#   margin of G_t below slow at code 0        {result['margin_db']:.3f}",
+        f"#   margin of G_t below slow at code 0        {result['margin_db']:.3f}  (MODEL_MARGIN_DB)",
         f"#   aim slope beta                           {result['beta']:.3f}",
         "#   predicted spread at -40, 27 and 85 C     "
         + ", ".join(f"{result['spreads'][t]:.3f}" for t in ("gaincold", "gain27", "gainhot"))
-        + "  (slow to fast, no mismatch)",
+        + "  (slow to fast, model, no mismatch)",
         "",
         f"target_db     = {result['target_db']:.3f}",
         f"reset_code    = {result['reset_code']}",
@@ -204,20 +240,26 @@ def table_text(result, window):
     return "\n".join(lines)
 
 
-def main():
-    try:
-        window = json.loads(WINDOW.read_text())
-    except OSError as exc:
-        raise SystemExit(f"trim-table: cannot read {WINDOW} ({exc}); run make window first")
-    except json.JSONDecodeError as exc:
-        raise SystemExit(f"trim-table: {WINDOW} is not readable ({exc})")
-    try:
-        result = generate(window)
-    except WindowError as exc:
-        raise SystemExit(f"trim-table: {exc}")
-    text = table_text(result, window)
+def table_from_fits(fits):
+    """(result, text) of the table that the model's fits give."""
+    window = model_window(fits)
+    result = generate(window, MODEL_MARGIN_DB)
     trim.table_from_dict({k: result[k] for k in ("target_db", "reset_code", "thresholds_db")},
                          "generated table")
+    return result, table_text(result, window)
+
+
+def main():
+    try:
+        fits = json.loads(FITS.read_text())
+    except OSError as exc:
+        raise SystemExit(f"trim-table: cannot read {FITS} ({exc}); run make model-fits first")
+    except json.JSONDecodeError as exc:
+        raise SystemExit(f"trim-table: {FITS} is not readable ({exc})")
+    try:
+        _, text = table_from_fits(fits)
+    except WindowError as exc:
+        raise SystemExit(f"trim-table: {exc}")
     trim.TABLE_PATH.write_text(text)
     print(text)
 

@@ -2,7 +2,8 @@
 # test_model.py         tests of the LNA model
 #---------------------------------------------------------------
 """Tests of the model: the stage fit against a synthetic stage of known parameters, the bias laws,
-the model's error figure, its noise and its reading of the cells and fit files."""
+the model's error figure, its noise, its reading of the cells and fit files, and the trim table
+that it regenerates."""
 
 import math
 import shutil
@@ -13,8 +14,9 @@ import pytest
 from scipy.constants import k as K_BOLTZMANN
 
 from conftest import CASES, ROOT
+from model import generate_trim_table as gen
 from model import lna122_model as lm
-from model import rfx
+from model import rfx, trim
 
 T0 = 290.0
 
@@ -235,3 +237,27 @@ def test_garbled_spice_number_fails(text):
 def test_garbled_fit_file_fails(case, message):
     with pytest.raises(lm.ModelError, match=message):
         lm.load_fits(CASES / case)
+
+
+def test_fit_data_without_points_fails():
+    _, data = lm.load_fits(lm.ROOT / "model/lna122_fits.json")
+    corner = dict(data["corners"]["tt"])
+    del corner["points"]
+    with pytest.raises(lm.ModelError, match="incomplete"):
+        lm.CornerModel(corner)
+
+
+# ---------------------------------------------------------------- the trim table from the model
+
+def test_regenerated_table_within_one_step():
+    """Every threshold the model gives lies between the committed table's neighbours of the
+    same one, so no measured gain takes a code more than one away from the committed pick."""
+    _, fits = lm.load_fits(lm.ROOT / "model/lna122_fits.json")
+    result, _ = gen.table_from_fits(fits)
+    committed = trim.load_table().thresholds_db
+    bounds = (-math.inf,) + committed + (math.inf,)
+    for i, threshold in enumerate(result["thresholds_db"]):
+        assert bounds[i] < threshold < bounds[i + 2], f"threshold {i + 1}"
+    for gain in np.linspace(committed[0] - 2, committed[-1] + 2, 401):
+        new = sum(1 for t in result["thresholds_db"] if gain >= t)
+        assert abs(new - trim.code_for_gain(trim.load_table(), gain)) <= 1
