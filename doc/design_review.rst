@@ -110,14 +110,18 @@ so in the last column and stands in ``signoff/pending``.
      - A trim that uses the die's own corner cannot run in production.
      - high
      - One fixed table of seven thresholds on the one gain measured at 27 C.
-     - ``model/trim_table.toml`` from ``make trim-table``, applied by the trim and mixer benches at
-       every corner and sample; ``tests/test_trim.py`` (both orders, out of span, garbled tables,
-       the Python pick against the ngspice lines).
+     - ``model/trim_table.toml``, applied by the trim and mixer benches at every corner and
+       sample; ``tests/test_trim.py`` (both orders, out of span, garbled tables, the Python pick
+       against the ngspice lines). ``make trim-table`` regenerates it from the model's fits of all
+       three corners together, within 0.15 dB of the committed thresholds
+       (``tests/test_model.py``).
    * - R17
      - A model row with only a maximum passes a model that reads 4 dB low.
      - medium
      - gain_error_db is the absolute difference.
-     - Not built yet: ``model-bench`` in pending; the locked row's description says absolute.
+     - ``model`` row: the model bench prints the absolute difference, at most 0.16 dB (slow, 85 C).
+       ``tests/test_model.py`` gives a model 4 dB low and one 4 dB high the same 4 dB, over the
+       row's 1 dB.
    * - R18
      - The core's schematic has no wire loads and the switches no junction areas.
      - medium

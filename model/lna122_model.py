@@ -497,7 +497,7 @@ def lagrange(x, xs, ys):
 def laws(points, temp_c):
     """The bias laws of one stage at one temperature, each through its three fits.
 
-      1/gm = n VT / Ic + re + rk Ic          (ideality, emitter resistance, high injection)
+      1/gm = n VT / Ic + re + rk Ic          (ideality, emitter resistance, a term linear in Ic)
       Cpi  = (tauF + tauK Ic) gm + Cje       (transit time rising with current)
       Cmu, rb, tau, beta: parabolas in ln Ic; R_c, C_mu outer, C_cs, VA: one value."""
     vt = thermal_voltage(temp_c)

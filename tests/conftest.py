@@ -3,9 +3,14 @@
 #---------------------------------------------------------------
 """Shared set-up of the tests: the tree on the import path, and ngspice."""
 
+import os
 import shutil
 import sys
 from pathlib import Path
+
+# one BLAS thread, set before numpy loads, as the benches do on the shared machine
+for _name in ("OPENBLAS_NUM_THREADS", "OMP_NUM_THREADS", "MKL_NUM_THREADS"):
+    os.environ.setdefault(_name, "1")
 
 import pytest
 
