@@ -162,7 +162,7 @@ def read_circuit(cells=CELLS):
                              f"({'missing' if found is None else ' '.join(found[0])}); the model's "
                              "cascade must follow the network")
         key = inst if name != "lna122_net_out" or inst != "Cpad" else "Cpad_out"
-        nodes_, model, params = found
+        _, model, params = found
         if model == "lna122_tline":
             lines[key] = (spice_number(params["z0"]), spice_number(params["deg"]))
         elif model == "C":
