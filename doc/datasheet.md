@@ -205,8 +205,25 @@ RF figure in this datasheet labelled extracted comes from the core's extracted n
 
 ## 9. Model
 
-The Python model (model/lna122_model.py) is not built yet, and no figure in this datasheet comes
-from it.
+The Python model (model/lna122_model.py) describes each stage as two hybrid-pi devices fitted per
+corner to block simulations of the extracted core at three currents and three temperatures, and
+cascades the stages with the Q 15 line ladders and the corner's passive blocks as scikit-rf
+networks. doc/model-records.md gives the laws and the fits. The model bench compares the model's
+S21 at the trimmed code with the transistors' at each corner and temperature
+(`signoff sim signoff/lna122.toml model`, commit 2573e93, extracted core), as listed below.
+
+| corner | code | -40 C model / transistors | 27 C model / transistors | 85 C model / transistors | worst error |
+|---|---|---|---|---|---|
+| slow | 1 | 16.30 / 16.32 dB | 13.47 / 13.57 dB | 10.77 / 10.93 dB | 0.16 dB |
+| tt | 4 | 16.74 / 16.72 dB | 14.93 / 14.94 dB | 13.06 / 13.10 dB | 0.05 dB |
+| fast | 7 | 14.91 / 14.91 dB | 13.91 / 13.91 dB | 12.83 / 12.84 dB | 0.01 dB |
+
+The model's noise figure reads 0.1 to 0.6 dB above the transistors' and is not used for any figure
+in this datasheet. Records too long for CI come from the model (`make model-spread`, fits of revision
+7e2fe09). Before trim, S21 at 27 C spreads by 10.5 dB over slow, tt and fast at code 0 and by
+8.4 dB at code 7, and the worst noise figure at 85 C is 10.3 dB at code 0 and 10.9 dB at code 7
+(model). The model regenerates the trim table from the fits of all three corners together, and its
+thresholds lie within 0.15 dB of the committed ones, at most 0.13 of a step.
 
 ## 10. Unmet figures
 
