@@ -51,3 +51,34 @@ the fast die at code 7 above 130 GHz, so both rows cannot hold together.
 The core's own row bounded each stage's current at codes 0 and 7 by 2 to 10 mA. With the area-ratio
 DAC, stage 2 runs 0.87 mA at code 7 at slow, by design. Fix: the row holds code 0, where the 10 mA
 bound keeps the drop in R_c within 60 mV.
+
+## 8. A stray sen pulse moved the trim code
+
+The first register loaded the shadow register into trim on every falling edge of sen. A sen pulse
+across one sclk rise, meant for another receiver on a shared bus, moved the code from 3 to 7, and a
+frame cut after two bits loaded leftover bits. The testbench missed it because its reference model
+copied the RTL. Fix: a count of the frame's bits, cleared while sen or rst_n is low, and a valid flag
+that lets only a frame of exactly three bits load. The testbench's model is now written from the
+datasheet's description.
+
+## 9. The register-DAC bench counted one edge twice
+
+With codes 4 and 1 shifted in, frames were lost at slow and fast. Cause: the input bridge's band
+between 0.4 and 0.6 of vdig reached Icarus as x, and 0 to x to 1 is two rising edges. Codes 0 and 7
+read the same after a double shift, so the first bench hid it. Fix: one threshold at vdig/2. An
+image path with capitals was lowercased by ngspice in the same bench, Icarus loaded nothing, and the
+pins read 0 without an error. The bench now passes the bare file name and fails on ngspice's
+"Unable to open input file".
+
+## 10. The clock tree delayed sen behind a gate
+
+The bit count's clear is gated by sen, and the clock-tree step treated the AND gate as a clock gate
+and balanced it with 43 delay buffers, which missed setup by 0.07 ns. Fix: CTS_ARGS with
+-no_insertion_delay in the flow's settings.
+
+## 11. Fitted stages without wiring read 1.5 dB low
+
+The model's stages fitted without the extracted wiring capacitances left the LNA's S21 up to 1.5 dB
+low. Cause: 1 to 4 fF on the cascode node, the CB base and C_cb's plate shape the stage's output
+admittance, to which the resonant load line is most sensitive. Fix: the model reads those
+capacitances from the extracted netlist and places them between its nodes.
