@@ -41,17 +41,26 @@ def main():
 
     code, gain27, s21_transistors, nf_transistors = transistors(env, table)
 
-    # model at that code: stage currents from the core's DC, stages fitted at this corner
-    currents = blocks.run_currents(env, [("trimmed", code, temp, vdd)])["trimmed"]
+    # model at that code: currents from its own bias law, stages fitted at this corner
     model, quality = blocks.corner_model(env, vdd)
     (folder / "model_fit.json").write_text(json.dumps(model.data) + "\n")
+    currents = model.stage_currents(code, temp)
     s21, nf = model.lna(temp, *currents)
+
+    # the transistors' operating point at the same code, for the law's error
+    operating = blocks.run_currents(env, [("trimmed", code, temp, vdd)])["trimmed"]
+    errors = [100 * (law - op) / op for law, op in zip(currents, operating)]
 
     lb.emit({
         "code": code,
         "gain27_db": gain27,
         "stage1_ma": currents[0] * 1e3,
         "stage2_ma": currents[1] * 1e3,
+        "stage1_op_ma": operating[0] * 1e3,
+        "stage2_op_ma": operating[1] * 1e3,
+        "current_error_pct": max(errors, key=abs),
+        "mirror_ratio1": model.mirror_ratio(1),
+        "mirror_ratio2": model.mirror_ratio(3),
         "model_s21_db": float(s21[0]),
         "transistor_s21_db": s21_transistors,
         "gain_error_db": lm.gain_error_db(s21[0], s21_transistors),

@@ -2,7 +2,8 @@
 # model_blocks.py       block simulations behind the model
 #---------------------------------------------------------------
 """Decks of the model's block simulations at one corner: both stages of the drawn core at three
-currents and three temperatures, the passive blocks, and the core's stage currents by code."""
+currents and three temperatures, the passive blocks, the bias path at DC, and the whole LNA's
+stage currents by code."""
 import os
 import re
 
@@ -135,6 +136,66 @@ def run_blocks(env, circuit, vdd):
     return data
 
 
+# ---------------------------------------------------------------- bias path
+
+def bias_deck(env, vdd, references):
+    """The core at DC with ideal references into both mirrors: every code, each fit temperature
+    and each of BIAS_SCALES times the PTAT reference of that temperature. The collectors sit at
+    vcc through R_c, the bases take their feed through R_b, and the emitters are grounded, as
+    the networks' lines leave them at DC."""
+    lines = [
+        "* lna122 model block bench: bias path",
+        f".include {env['SIGNOFF_HEADER']}",
+        f".include {env['SIGNOFF_NETLIST']}",
+        f".include {ROOT / 'cells/lna122_casbias.spice'}",
+        ".param iref1=1m iref3=1m code=0",
+        "Vcc vcc 0 {vdd}",
+        "Xcore b1 b3 c2 c4 e1 e3 f1 f3 l1 l2 vcas1 vcas2 iptat1 iptat2 trim2 trim1 trim0 vcc 0 lna122_core",
+        "Xcas vcas1 vcas2 vcc 0 lna122_casbias",
+        "Ir1 vcc iptat1 {iref1}",
+        "Ir3 vcc iptat2 {iref3}",
+        "Vt2 trim2 0 {vdig*floor(code/4)}",
+        "Vt1 trim1 0 {vdig*(floor(code/2)-2*floor(code/4))}",
+        "Vt0 trim0 0 {vdig*(code-2*floor(code/2))}",
+        "Vb1 f1 b1 0", "Vb3 f3 b3 0",
+        "Vc1 l1 c2 0", "Vc3 l2 c4 0",
+        "Ve1 e1 0 0", "Ve3 e3 0 0",
+    ]
+    control = [f"alterparam vdd={vdd}"]
+    expect = []
+    for i, temp in enumerate(lm.FIT_TEMPS):
+        for code in trim.CODES:
+            for j, scale in enumerate(lm.BIAS_SCALES):
+                tag = f"bias_t{i}_c{code}_s{j}"
+                control += [f"alterparam code={code}",
+                            f"alterparam iref1={scale * lm.ptat_current(references[1], temp):.6g}",
+                            f"alterparam iref3={scale * lm.ptat_current(references[3], temp):.6g}",
+                            "reset", f"option temp={temp:g}", "op",
+                            f"echo \"{tag}_ic1 = $&i(Vc1)\"", f"echo \"{tag}_ic3 = $&i(Vc3)\""]
+                expect += [f"{tag}_ic1", f"{tag}_ic3"]
+    return "\n".join(lines + [".control"] + control + [".endc", ".end", ""]), expect
+
+
+def run_bias(env, vdd):
+    """The bias block's data as CornerModel reads it: the fixture's PTAT references and, per
+    stage, code and fit temperature, the points (I_ref, I_C)."""
+    folder = Path(env["SIGNOFF_DIR"])
+    references = lm.ptat_references()
+    text, expect = bias_deck(env, vdd, references)
+    (folder / "model_bias.sp").write_text(text)
+    _, figures = spicerun.run(folder / "model_bias.sp", folder, expect=expect)
+    points = {str(k): {} for k in references}
+    for i, temp in enumerate(lm.FIT_TEMPS):
+        for code in trim.CODES:
+            for k in references:
+                run = []
+                for j, scale in enumerate(lm.BIAS_SCALES):
+                    iref = float(f"{scale * lm.ptat_current(references[k], temp):.6g}")
+                    run.append([iref, figures[f"bias_t{i}_c{code}_s{j}_ic{k}"]])
+                points[str(k)].setdefault(str(code), {})[str(temp)] = run
+    return {"references": {str(k): list(v) for k, v in references.items()}, "points": points}
+
+
 # ---------------------------------------------------------------- stage currents
 
 def probed_top():
@@ -196,12 +257,13 @@ def run_currents(env, cases):
 
 # ---------------------------------------------------------------- the corner's model
 
-def corner_model(env, vdd, currents=None):
+def corner_model(env, vdd):
     """Fit the corner at supply vdd; returns (CornerModel, fit rms by stage and temperature)."""
     circuit = lm.read_circuit()
     caps = lm.wiring_caps(env["SIGNOFF_NETLIST"])
     f, stages = run_stages(env, vdd)
     blocks = run_blocks(env, circuit, vdd)
+    bias = run_bias(env, vdd)
     data, quality = lm.build(os.environ.get("SIGNOFF_CORNER", "unknown"), circuit, f, stages, blocks,
-                             caps, currents=currents)
+                             caps, bias)
     return lm.CornerModel(data), quality

@@ -1,8 +1,8 @@
 #---------------------------------------------------------------
 # model_fit.py          one corner's model for make model-fits
 #---------------------------------------------------------------
-"""One corner's fitted model at 2.5 V with the stage currents of every code at the fit
-temperatures, written to model_fit.json in the run folder for make model-fits."""
+"""One corner's fitted model at 2.5 V, its bias laws included, written to model_fit.json in the
+run folder for make model-fits."""
 import json
 import sys
 from pathlib import Path
@@ -18,20 +18,15 @@ def main():
     env = lb.environment()
     folder = Path(env["SIGNOFF_DIR"])
 
-    # stage currents of every code at the fit temperatures, at the tester's supply
-    cases = [(f"code{code}_t{i}", code, temp, trim.TRIM_VDD)
-             for code in trim.CODES for i, temp in enumerate(lm.FIT_TEMPS)]
-    found = blocks.run_currents(env, cases)
-    currents = {str(code): {str(temp): list(found[f"code{code}_t{i}"]) for i, temp in enumerate(lm.FIT_TEMPS)}
-                for code in trim.CODES}
-
-    model, quality = blocks.corner_model(env, trim.TRIM_VDD, currents)
+    model, quality = blocks.corner_model(env, trim.TRIM_VDD)
     (folder / "model_fit.json").write_text(json.dumps(model.data) + "\n")
 
     ic1, ic3 = model.stage_currents(0, trim.TRIM_TEMP)
     lb.emit({
         "stage1_code0_ma": ic1 * 1e3,
         "stage2_code0_ma": ic3 * 1e3,
+        "mirror_ratio1": model.mirror_ratio(1),
+        "mirror_ratio2": model.mirror_ratio(3),
         "model_gain27_code0_db": model.s21_db(trim.TRIM_TEMP, ic1, ic3),
         "fit_rms_pct": 100 * max(quality.values()),
     })

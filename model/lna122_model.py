@@ -353,8 +353,11 @@ class Nodal:
     def transconductance(self, c, e, bp, bn, g):
         """Current g (v_bp - v_bn) from node c to node e."""
         for node, sign in ((c, 1), (e, -1)):
-            self.y[:, node, bp] += sign * g
-            self.y[:, node, bn] -= sign * g
+            if node is None:
+                continue
+            for control, polarity in ((bp, 1), (bn, -1)):
+                if control is not None:
+                    self.y[:, node, control] += sign * polarity * g
 
     def add_block(self, nodes, y):
         for i, a in enumerate(nodes):
@@ -393,39 +396,64 @@ class Nodal:
         return y, cy
 
 
+def add_device(net, nodes, p):
+    """One hybrid-pi npn13G2 on nodes (base, emitter, collector, inner base, inner collector).
+
+    p: gm, cpi, cmu, rb, tau, rc, cmux, ccs, va, ic, beta. The transconductance is
+    gm e^(-jw tau) from the inner base to the emitter, and ro = VA / Ic."""
+    base, emitter, collector, bi, ci = nodes
+    w = net.w
+    net.add(base, bi, 1 / p["rb"])
+    net.add(bi, emitter, p["gm"] / p["beta"] + 1j * w * p["cpi"])
+    net.add(bi, ci, 1j * w * p["cmu"])
+    net.add(base, ci, 1j * w * p["cmux"])
+    net.add(ci, collector, 1 / p["rc"])
+    net.add(ci, emitter, p["ic"] / p["va"])
+    net.add(ci, None, 1j * w * p["ccs"])
+    net.transconductance(ci, emitter, bi, emitter, p["gm"] * np.exp(-1j * w * p["tau"]))
+
+
+def add_device_noise(net, nodes, p, temp_c):
+    """The device's noise: 2qIc, 2qIb (Ib = Ic / beta), 4kT/rb and 4kT/rc."""
+    base, emitter, collector, bi, ci = nodes
+    kt4 = 4 * K_BOLTZMANN * (temp_c + T_KELVIN)
+    net.source(ci, emitter, 2 * Q_ELECTRON * p["ic"])
+    net.source(bi, emitter, 2 * Q_ELECTRON * p["ic"] / p["beta"])
+    net.source(base, bi, kt4 / p["rb"])
+    net.source(ci, collector, kt4 / p["rc"])
+
+
+def device_network(f, p, temp_c):
+    """(Y, C_Y) of one bare device as a two-port, base and collector, with the emitter grounded."""
+    net = Nodal(f)
+    nodes = (0, None, 1, 2, 3)
+    for node in range(4, SIZE):
+        net.add(node, None, 1.0)
+    add_device(net, nodes, p)
+    add_device_noise(net, nodes, p, temp_c)
+    return net.reduce([0, 1])
+
+
 def stage_network(f, p, cbnet, caps, z_emitter=None, temp_c=None):
     """A cascode stage on the nodal model.
 
-    p: gm, cpi, cmu, rb, tau, rc, cmux, ccs, va, ic, beta (both devices alike). cbnet: the
-    cascode-base network's two-port admittance between G and H. caps: [(node, node, farad)].
-    With z_emitter (the emitter line's impedance) the result is the two-port b, c; without it,
-    the three-port b, c, e with e shorted, as the block bench sees it. With temp_c the noise
-    correlation C_Y is returned too: 2qIc, 2qIb, 4kT/rb, 4kT/rc and the base network's and the
-    emitter line's thermal noise."""
+    p: the device parameters of add_device (both devices alike). cbnet: the cascode-base
+    network's two-port admittance between G and H. caps: [(node, node, farad)]. With z_emitter
+    (the emitter line's impedance) the result is the two-port b, c; without it, the three-port
+    b, c, e with e shorted, as the block bench sees it. With temp_c the noise correlation C_Y is
+    returned too: the devices' own, and the base network's and the emitter line's thermal noise."""
     net = Nodal(f)
     w = net.w
-    gm = p["gm"] * np.exp(-1j * w * p["tau"])
-    y_pi = p["gm"] / p["beta"] + 1j * w * p["cpi"]
-    for base, emitter, collector, bi, ci in DEVICES:
-        net.add(base, bi, 1 / p["rb"])
-        net.add(bi, emitter, y_pi)
-        net.add(bi, ci, 1j * w * p["cmu"])
-        net.add(base, ci, 1j * w * p["cmux"])
-        net.add(ci, collector, 1 / p["rc"])
-        net.add(ci, emitter, p["ic"] / p["va"])
-        net.add(ci, None, 1j * w * p["ccs"])
-        net.transconductance(ci, emitter, bi, emitter, gm)
+    for nodes in DEVICES:
+        add_device(net, nodes, p)
     net.add_block((NODE["G"], NODE["H"]), cbnet)
     for a, b, c in caps:
         net.add(NODE.get(a), NODE.get(b), 1j * w * c)
 
     if temp_c is not None:
         kt4 = 4 * K_BOLTZMANN * (temp_c + T_KELVIN)
-        for base, emitter, collector, bi, ci in DEVICES:
-            net.source(ci, emitter, 2 * Q_ELECTRON * p["ic"])
-            net.source(bi, emitter, 2 * Q_ELECTRON * p["ic"] / p["beta"])
-            net.source(base, bi, kt4 / p["rb"])
-            net.source(ci, collector, kt4 / p["rc"])
+        for nodes in DEVICES:
+            add_device_noise(net, nodes, p, temp_c)
         net.block_source((NODE["G"], NODE["H"]), kt4 / 2 * (cbnet + np.conj(np.swapaxes(cbnet, 1, 2))))
 
     if z_emitter is None:
@@ -435,6 +463,14 @@ def stage_network(f, p, cbnet, caps, z_emitter=None, temp_c=None):
     if temp_c is not None:
         net.source(NODE["E"], None, kt4 * y_emitter.real)
     return net.reduce([NODE["B"], NODE["C"]])
+
+
+def noisy_y(f, y, cy):
+    """A noisy scikit-rf network from a two-port's Y and its short-circuit noise correlation."""
+    a = y_to_abcd(y)
+    t = np.zeros_like(a)
+    t[:, 0, 1], t[:, 1, 0], t[:, 1, 1] = a[:, 0, 1], 1, a[:, 1, 1]
+    return noisy(f, a, t @ cy @ np.conj(np.swapaxes(t, 1, 2)))
 
 
 # ---------------------------------------------------------------- fitting the stages
@@ -535,6 +571,76 @@ def at_temperature(by_temp, temp_c):
     return lagrange(temp_c, temps, [by_temp[t] for t in temps])
 
 
+# ---------------------------------------------------------------- bias path
+
+FIXTURE = ROOT / "benches/lna122_fixture.spice"
+BIAS_SCALES = (0.8, 1.0, 1.2)       # reference around its PTAT value, for the law's slope
+STAGE_REFERENCES = {1: ("Bp1", "iptat1"), 3: ("Bp2", "iptat2")}
+
+
+def ptat_references(path=FIXTURE):
+    """{stage: (I at the nominal temperature in A, nominal temperature in K)} from the fixture's
+    PTAT sources, I = i0 (T + 273.15) / T_nom. Any other form of the source fails, because the
+    model would then put a wrong reference under its current law."""
+    params = {}
+    for line in statements(path):
+        if line.lower().startswith(".param"):
+            for word in line.split()[1:]:
+                if "=" in word:
+                    name, value = word.split("=", 1)
+                    params[name.lower()] = value
+    found = {}
+    for stage, (source, node) in STAGE_REFERENCES.items():
+        line = next((s for s in statements(path) if s.split()[0] == source), None)
+        if line is None:
+            raise ModelError(f"{path}: no PTAT source {source}")
+        words = line.split()
+        m = re.fullmatch(r"I\s*=\s*\{(\w+)\}\*\(temper\+273\.15\)/([\d.]+)\*.*", " ".join(words[3:]))
+        if words[2] != node or not m:
+            raise ModelError(f"{path}: {source} is not I = {{i0}}*(temper+273.15)/T_nom into {node}")
+        if m.group(1).lower() not in params:
+            raise ModelError(f"{path}: {source} names {m.group(1)}, which no .param sets")
+        found[stage] = (spice_number(params[m.group(1).lower()]), float(m.group(2)))
+    return found
+
+
+def ptat_current(reference, temp_c):
+    current, nominal_k = reference
+    return current * (temp_c + T_KELVIN) / nominal_k
+
+
+def bias_line(points):
+    """(slope, intercept) of I_C against I_ref through the block bench's points [(I_ref, I_C)]."""
+    iref, ic = np.array(points, float).T
+    slope, intercept = np.polyfit(iref, ic, 1)
+    return float(slope), float(intercept)
+
+
+def check_bias(bias, temps):
+    """The bias block's data as the model needs it; any gap or dead point fails."""
+    try:
+        references = {int(k): tuple(float(x) for x in v) for k, v in bias["references"].items()}
+        points = {int(k): {int(c): {float(t): [tuple(map(float, pt)) for pt in pts] for t, pts in by_temp.items()}
+                           for c, by_temp in by_code.items()}
+                  for k, by_code in bias["points"].items()}
+    except (KeyError, TypeError, ValueError, AttributeError) as exc:
+        raise ModelError(f"bias block data incomplete or garbled ({exc!r})") from exc
+    if sorted(references) != [1, 3] or sorted(points) != [1, 3]:
+        raise ModelError("bias block data needs both stages")
+    for k in (1, 3):
+        if len(references[k]) != 2 or not all(math.isfinite(x) and x > 0 for x in references[k]):
+            raise ModelError(f"stage {k}: PTAT reference {references[k]} is not a current and a temperature")
+        if sorted(points[k]) != list(range(8)):
+            raise ModelError(f"stage {k}: bias points at codes {sorted(points[k])}, expected 0 to 7")
+        for code, by_temp in points[k].items():
+            if sorted(by_temp) != sorted(temps):
+                raise ModelError(f"stage {k}, code {code}: bias points at {sorted(by_temp)} C")
+            for t, pts in by_temp.items():
+                if len(pts) < 2 or not all(math.isfinite(a) and math.isfinite(b) and a > 0 and b > 0 for a, b in pts):
+                    raise ModelError(f"stage {k}, code {code}, {t:g} C: bias points {pts} are not live")
+    return references, points
+
+
 # ---------------------------------------------------------------- the corner's model
 
 class CornerModel:
@@ -552,9 +658,11 @@ class CornerModel:
             self.caps = {int(k): [tuple(c) for c in v] for k, v in data["caps"].items()}
             self.laws = {int(k): {t: laws(pts, t) for t, pts in zip(self.temps, v)}
                          for k, v in data["points"].items()}
-            self.currents = data.get("currents", {})
         except (KeyError, TypeError, ValueError) as exc:
             raise ModelError(f"fit data incomplete or garbled ({exc!r})") from exc
+        if "bias" not in data:
+            raise ModelError("fit data hold no bias block, so the model has no stage currents")
+        self.references, self.bias_points = check_bias(data["bias"], self.temps)
         if len(self.temps) != 3 or sorted(self.laws) != [1, 3]:
             raise ModelError("fit data needs both stages at three temperatures")
         for t, blocks in self.blocks.items():
@@ -603,10 +711,7 @@ class CornerModel:
             a = line(emitter_line)
             y, cy = stage_network(f, p, self.block("cbnet", temp_c)[pick], self.caps[k],
                                   z_emitter=a[:, 0, 1] / a[:, 1, 1], temp_c=temp_c)
-            a = y_to_abcd(y)
-            t = np.zeros_like(a)
-            t[:, 0, 1], t[:, 1, 0], t[:, 1, 1] = a[:, 0, 1], 1, a[:, 1, 1]
-            return noisy(f, a, t @ cy @ np.conj(np.swapaxes(t, 1, 2)))
+            return noisy_y(f, y, cy)
 
         # shunt blocks are their admittance with the far port grounded
         y_short = {name: block(name)[:, 0, 0] for name in ("XCf1", "XCl1", "XCf3", "XCl2", "XRc1", "XRc2")}
@@ -641,13 +746,29 @@ class CornerModel:
     def s21_db(self, temp_c, ic1, ic3):
         return float(self.lna(temp_c, ic1, ic3)[0][0])
 
-    def stage_currents(self, code, temp_c):
-        """(ic1, ic3) of the DC sweep at a code and fit temperature (2.5 V)."""
+    def bias_law(self, stage, code, temp_c):
+        """(slope, intercept) of the stage's collector current against its reference current."""
         try:
-            entry = self.currents[str(int(code))][str(float(temp_c))]
+            return bias_line(self.bias_points[stage][int(code)][float(temp_c)])
         except KeyError as exc:
-            raise ModelError(f"{self.corner}: no stage currents at code {code}, {temp_c:g} C") from exc
-        return float(entry[0]), float(entry[1])
+            raise ModelError(f"{self.corner}: no bias law of stage {stage} at code {code}, {temp_c:g} C") from exc
+
+    def stage_current(self, stage, code, temp_c):
+        """I_C of a stage from its own current law at the fixture's PTAT reference; between the fit
+        temperatures on the parabola through them."""
+        by_temp = {}
+        for t in self.temps:
+            slope, intercept = self.bias_law(stage, code, t)
+            by_temp[t] = slope * ptat_current(self.references[stage], t) + intercept
+        return float(at_temperature(by_temp, temp_c))
+
+    def stage_currents(self, code, temp_c):
+        """(ic1, ic3) at a code and temperature from the current laws."""
+        return self.stage_current(1, code, temp_c), self.stage_current(3, code, temp_c)
+
+    def mirror_ratio(self, stage, code=0, temp_c=27.0):
+        """CE current over the PTAT reference current."""
+        return self.stage_current(stage, code, temp_c) / ptat_current(self.references[stage], temp_c)
 
 
 def load_fits(path):
@@ -674,12 +795,13 @@ def complex_json(y):
 
 # ---------------------------------------------------------------- from block data
 
-def build(corner, circuit, f, stage_data, block_data, caps, currents=None, keep=(F122,)):
+def build(corner, circuit, f, stage_data, block_data, caps, bias, keep=(F122,)):
     """Fit the stages and assemble the corner's JSON-ready data.
 
     stage_data: {temp: [{ic1, ib1, ic3, ib3, y (n, 6, 6) on ports b1 c2 e1 b3 c4 e3}]} at the
     three reference currents. block_data: {temp: {name: y (n, 2, 2)}} on the same sweep.
-    keep: the frequencies whose block data the result holds. Returns (data, fit rms by stage)."""
+    bias: the bias block's references and points, as CornerModel reads them. keep: the
+    frequencies whose block data the result holds. Returns (data, fit rms by stage)."""
     f = np.asarray(f, float)
     temps = sorted(stage_data)
     if len(temps) != 3 or sorted(block_data) != temps:
@@ -709,6 +831,6 @@ def build(corner, circuit, f, stage_data, block_data, caps, currents=None, keep=
         "blocks": [{n: complex_json(y[keep_index]) for n, y in block_data[t].items()} for t in temps],
         "caps": {str(k): [list(c) for c in v] for k, v in caps.items()},
         "points": {str(k): v for k, v in points.items()},
-        "currents": currents or {},
+        "bias": bias,
     }
     return data, quality

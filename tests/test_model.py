@@ -261,3 +261,118 @@ def test_regenerated_table_within_one_step():
     for gain in np.linspace(committed[0] - 2, committed[-1] + 2, 401):
         new = sum(1 for t in result["thresholds_db"] if gain >= t)
         assert abs(new - trim.code_for_gain(trim.load_table(), gain)) <= 1
+
+
+# ---------------------------------------------------------------- bias laws
+
+def test_fixture_references_read():
+    references = lm.ptat_references()
+    assert references[1] == (pytest.approx(1.5e-3), 300.15)
+    assert references[3] == (pytest.approx(1.775e-3), 300.15)
+    assert lm.ptat_current(references[1], 85.0) == pytest.approx(1.5e-3 * 358.15 / 300.15)
+
+
+def test_reference_of_another_form_fails():
+    with pytest.raises(lm.ModelError, match="Bp1 is not"):
+        lm.ptat_references(CASES / "model_fixture_ctat.spice")
+
+
+def synthetic_bias(ratio=(4.1, 4.0), offset=60e-6, code_step=0.1e-3):
+    """Bias data whose laws are I_C = ratio (I_ref - offset - code * code_step) at every temperature."""
+    references = lm.ptat_references()
+    points = {}
+    for k, r in zip((1, 3), ratio):
+        points[str(k)] = {}
+        for code in trim.CODES:
+            points[str(k)][str(code)] = {}
+            for temp in lm.FIT_TEMPS:
+                iref = [s * lm.ptat_current(references[k], temp) for s in lm.BIAS_SCALES]
+                points[str(k)][str(code)][str(temp)] = [[i, r * (i - offset - code * code_step)] for i in iref]
+    return {"references": {str(k): list(v) for k, v in references.items()}, "points": points}
+
+
+def model_with_bias(bias):
+    _, data = lm.load_fits(lm.ROOT / "model/lna122_fits.json")
+    return lm.CornerModel(dict(data["corners"]["tt"], bias=bias))
+
+
+def test_bias_law_through_known_mirror():
+    model = model_with_bias(synthetic_bias())
+    iptat = lm.ptat_current(lm.ptat_references()[1], 85.0)
+    assert model.stage_current(1, 5, 85.0) == pytest.approx(4.1 * (iptat - 60e-6 - 0.5e-3), rel=1e-9)
+    assert model.mirror_ratio(1) == pytest.approx(4.1 * (1 - 60e-6 / 1.5e-3), rel=1e-9)
+    assert model.mirror_ratio(3) == pytest.approx(4.0 * (1 - 60e-6 / 1.775e-3), rel=1e-9)
+
+
+def test_halved_mirror_halves_the_law():
+    full = model_with_bias(synthetic_bias())
+    half = model_with_bias(synthetic_bias(ratio=(2.05, 2.0)))
+    assert half.mirror_ratio(1) == pytest.approx(full.mirror_ratio(1) / 2, rel=1e-9)
+    assert half.stage_currents(0, 27.0)[1] == pytest.approx(full.stage_currents(0, 27.0)[1] / 2, rel=1e-9)
+
+
+@pytest.mark.parametrize("damage, message", [
+    (lambda b: b["points"]["1"].pop("7"), "codes"),
+    (lambda b: b["points"]["3"]["2"].pop("85.0"), "stage 3, code 2"),
+    (lambda b: b["points"]["1"]["0"]["27.0"].__setitem__(1, [1e-3, math.nan]), "not live"),
+    (lambda b: b["points"]["1"]["0"]["27.0"].__setitem__(1, [1e-3, -1e-3]), "not live"),
+    (lambda b: b.pop("references"), "incomplete"),
+])
+def test_garbled_bias_data_fails(damage, message):
+    bias = synthetic_bias()
+    damage(bias)
+    with pytest.raises(lm.ModelError, match=message):
+        model_with_bias(bias)
+
+
+def test_committed_fits_hold_mirror_ratios_in_band():
+    rows = {row["name"]: row for row in tomllib.loads((ROOT / "signoff/lna122.toml").read_text())["spec"]}
+    models, _ = lm.load_fits(lm.ROOT / "model/lna122_fits.json")
+    for corner, model in models.items():
+        for stage, name in ((1, "mirror_ratio1"), (3, "mirror_ratio2")):
+            assert rows[name]["min"] < model.mirror_ratio(stage) < rows[name]["max"], (corner, name)
+
+
+# ---------------------------------------------------------------- one bare device
+
+# A bare device with no Cmu, no C_cs and no output conductance, so that its two-port has closed forms.
+BARE = {"ic": 3e-3, "beta": 500.0, "gm": 0.09, "cpi": 20e-15, "cmu": 0.0, "cmux": 0.0, "ccs": 0.0,
+        "rb": 25.0, "tau": 0.03e-12, "rc": 10.0, "va": 1e15}
+T_BARE = T0 - 273.15
+
+
+def bare(**change):
+    f = np.array([lm.F122])
+    return lm.device_network(f, dict(BARE, **change), T_BARE)
+
+
+def closed_form_y(p):
+    w = 2 * np.pi * lm.F122
+    y_pi = p["gm"] / p["beta"] + 1j * w * p["cpi"]
+    divider = 1 / (1 + p["rb"] * y_pi)
+    return y_pi * divider, p["gm"] * np.exp(-1j * w * p["tau"]) * divider
+
+
+def test_bare_device_admittance():
+    y, _ = bare()
+    y11, y21 = closed_form_y(BARE)
+    assert y[0, 0, 0] == pytest.approx(y11, rel=1e-9)
+    assert y[0, 1, 0] == pytest.approx(y21, rel=1e-9)
+    assert y[0, 0, 1] == pytest.approx(0.0, abs=1e-15)
+    assert y21.real > 0
+
+
+def test_bare_device_noise_factor():
+    """F at a 50 ohm source from 4kT rb, 2qIb and 2qIc referred to the source by hand."""
+    y, cy = bare()
+    net = lm.noisy_y(np.array([lm.F122]), y, cy)
+    w = 2 * np.pi * lm.F122
+    y_pi = BARE["gm"] / BARE["beta"] + 1j * w * BARE["cpi"]
+    rs, rb, ic = lm.Z_REF, BARE["rb"], BARE["ic"]
+    q = 1.602176634e-19
+    kt4 = 4 * K_BOLTZMANN * T0
+    excess = (kt4 * rb
+              + 2 * q * ic / BARE["beta"] * abs(rs + rb) ** 2
+              + 2 * q * ic * abs(1 + (rs + rb) * y_pi) ** 2 / BARE["gm"] ** 2)
+    expected = 10 * math.log10(1 + excess / (kt4 * rs))
+    assert float(lm.noise_figure_db(net)[0]) == pytest.approx(expected, abs=1e-6)
