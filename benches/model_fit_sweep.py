@@ -48,8 +48,38 @@ def revision():
     return commit + (" with uncommitted changes" if dirty else "")
 
 
+def record(lines):
+    (OUT / "fits.md").write_text("# lna122 model fits (make model-fits)\n\n" + "\n".join(lines) + "\n")
+
+
+def summary(result):
+    lines = [f"Fits of revision {result['revision']}, written to {FITS.relative_to(ROOT)}.", "",
+             "| corner | mirror_ratio1 | mirror_ratio2 | stage 1 at code 0, 27 C (mA) | stage 2 at code 0, 27 C (mA) |",
+             "|---|---|---|---|---|"]
+    for corner, data in result["corners"].items():
+        model = lm.CornerModel(data)
+        ic1, ic3 = model.stage_currents(0, 27.0)
+        lines.append(f"| {corner} | {model.mirror_ratio(1):.3f} | {model.mirror_ratio(3):.3f} "
+                     f"| {ic1 * 1e3:.3f} | {ic3 * 1e3:.3f} |")
+    return lines + ["", "Commands:", ""] + [f"    {c}" for c in result["commands"]]
+
+
 def main():
     OUT.mkdir(parents=True, exist_ok=True)
+    try:
+        result = fit_corners()
+    except SystemExit as exc:
+        record([f"FAILED: {exc.code}"])
+        raise
+    except Exception as exc:
+        record([f"FAILED: {type(exc).__name__}: {exc}"])
+        raise SystemExit(f"model-fits: FAILED: {type(exc).__name__}: {exc}")
+    FITS.write_text(json.dumps(result, indent=1) + "\n")
+    record(summary(result))
+    print(f"model-fits: {FITS.relative_to(ROOT)} from revision {result['revision']}")
+
+
+def fit_corners():
     result = {"generated": "by make model-fits (benches/model_fit_sweep.py); never edit by hand",
               "revision": revision(), "commands": [], "corners": {}}
     for corner in CORNERS:
@@ -57,8 +87,7 @@ def main():
         lm.CornerModel(data)
         result["commands"].append(command)
         result["corners"][corner] = data
-    FITS.write_text(json.dumps(result, indent=1) + "\n")
-    print(f"model-fits: {FITS.relative_to(ROOT)} from revision {result['revision']}")
+    return result
 
 
 if __name__ == "__main__":

@@ -3,6 +3,7 @@
 #---------------------------------------------------------------
 """make model-spread: S21 and NF at 122 GHz and 2.5 V against stage current and temperature at
 slow, tt and fast, from the committed model fits, into build/model_spread."""
+import itertools
 import os
 import sys
 
@@ -24,6 +25,9 @@ CORNERS = ("slow", "tt", "fast")
 TEMPS = (-40.0, 27.0, 85.0)
 SWEEP_POINTS = 9
 
+# the model bench's worst gain error over slow, tt and fast at -40, 27 and 85 C, rounded up
+GAIN_ERROR_DB = 0.17
+
 
 def by_code(models):
     """{(corner, temp, code): (ic1, ic3, s21, nf)}."""
@@ -34,16 +38,35 @@ def by_code(models):
             for code in trim.CODES:
                 ic1, ic3 = model.stage_currents(code, temp)
                 s21, nf = model.lna(temp, ic1, ic3)
-                out[(corner, temp, code)] = (ic1, ic3, float(s21[0]), float(nf[0]))
+                row = (ic1, ic3, float(s21[0]), float(nf[0]))
+                if not all(np.isfinite(row)):
+                    raise lm.ModelError(f"{corner}, {temp:g} C, code {code}: the model gives {row}")
+                out[(corner, temp, code)] = row
     return out
 
 
-def trimmed(models, table, rows):
-    """{corner: (code, {temp: s21})} of each corner's nominal die after the table's pick."""
+def trimmed(table, rows, error_db=GAIN_ERROR_DB):
+    """{corner: (codes, {code: {temp: s21}})} of each corner's nominal die after the table's pick.
+    codes holds the model's pick first, then every other code that a gain within error_db of the
+    model's gives, because the tester's gain may lie on the other side of a threshold."""
     out = {}
     for corner in CORNERS:
-        code = trim.code_for_gain(table, rows[(corner, trim.TRIM_TEMP, table.reset_code)][2])
-        out[corner] = (code, {temp: rows[(corner, temp, code)][2] for temp in TEMPS})
+        gain = rows[(corner, trim.TRIM_TEMP, table.reset_code)][2]
+        picked = trim.code_for_gain(table, gain)
+        others = {trim.code_for_gain(table, gain + d) for d in (-error_db, error_db)} - {picked}
+        codes = [picked] + sorted(others)
+        out[corner] = (codes, {code: {temp: rows[(corner, temp, code)][2] for temp in TEMPS} for code in codes})
+    return out
+
+
+def trimmed_spreads(after):
+    """{temp: (spread at the model's picks, worst spread over every code each die may take)}."""
+    out = {}
+    for temp in TEMPS:
+        picked = [gains[codes[0]][temp] for codes, gains in after.values()]
+        worst = max(np.ptp([after[c][1][code][temp] for c, code in zip(CORNERS, choice)])
+                    for choice in itertools.product(*(after[c][0] for c in CORNERS)))
+        out[temp] = (float(np.ptp(picked)), float(worst))
     return out
 
 
@@ -80,12 +103,16 @@ def report(data, rows, after, sweep):
             s21 = [v[2] for v in values]
             lines.append(f"| {temp:g} | {code} | {min(s21):.2f} | {max(s21):.2f} | {max(s21) - min(s21):.2f} "
                          f"| {max(v[3] for v in values):.2f} |")
-    lines += ["", "Each corner's nominal die after the committed table's pick, from the model's gain at the reset code.", "",
+    lines += ["", "Each corner's nominal die after the committed table's pick, from the model's gain at the reset code. "
+              f"A die within {GAIN_ERROR_DB:g} dB (the model bench's worst gain error) of a threshold is listed at both codes.", "",
               "| corner | code | S21 at -40 C (dB) | S21 at 27 C (dB) | S21 at 85 C (dB) |", "|---|---|---|---|---|"]
-    for corner, (code, gains) in after.items():
-        lines.append(f"| {corner} | {code} | " + " | ".join(f"{gains[t]:.2f}" for t in TEMPS) + " |")
-    spreads = {t: max(g[t] for _, g in after.values()) - min(g[t] for _, g in after.values()) for t in TEMPS}
-    lines += ["", "Spread of those dies: " + ", ".join(f"{spreads[t]:.2f} dB at {t:g} C" for t in TEMPS) + ".",
+    for corner, (codes, gains) in after.items():
+        for code in codes:
+            label = str(code) if code == codes[0] else f"{code} (within {GAIN_ERROR_DB:g} dB)"
+            lines.append(f"| {corner} | {label} | " + " | ".join(f"{gains[code][t]:.2f}" for t in TEMPS) + " |")
+    spreads = trimmed_spreads(after)
+    lines += ["", "Spread of those dies at the model's picks and, in parentheses, the worse over every listed code: "
+              + ", ".join(f"{spreads[t][0]:.2f} ({spreads[t][1]:.2f}) dB at {t:g} C" for t in TEMPS) + ".",
               "", "S21 against stage 2's current over its fitted range, stage 1 at its code-0 current.", "",
               "| corner | temp (C) | stage 2 (mA) | S21 (dB) | NF (dB) |", "|---|---|---|---|---|"]
     for (corner, temp), values in sweep.items():
@@ -116,6 +143,14 @@ def plot(sweep, path):
     fig.savefig(path)
 
 
+def failed(cause):
+    """Write the record of a failed run and stop with a non-zero exit."""
+    OUT.mkdir(parents=True, exist_ok=True)
+    (OUT / "spread.png").unlink(missing_ok=True)
+    (OUT / "spread.md").write_text(f"# lna122 model spread (make model-spread)\n\nFAILED: {cause}\n")
+    raise SystemExit(f"model-spread: FAILED: {cause}")
+
+
 def main():
     try:
         models, data = lm.load_fits(FITS)
@@ -124,10 +159,12 @@ def main():
             raise lm.ModelError(f"{FITS}: no fits of {', '.join(missing)}")
         table = trim.load_table()
         rows = by_code(models)
-        after = trimmed(models, table, rows)
+        after = trimmed(table, rows)
         sweep = current_sweep(models)
     except (lm.ModelError, trim.TrimTableError) as exc:
-        raise SystemExit(f"model-spread: {exc}")
+        failed(exc)
+    except Exception as exc:
+        failed(f"{type(exc).__name__}: {exc}")
     OUT.mkdir(parents=True, exist_ok=True)
     text = report(data, rows, after, sweep)
     (OUT / "spread.md").write_text(text)
