@@ -656,6 +656,12 @@ class CornerModel:
             self.blocks = {t: {name: _complex(v) for name, v in blocks.items()}
                            for t, blocks in zip(self.temps, data["blocks"])}
             self.caps = {int(k): [tuple(c) for c in v] for k, v in data["caps"].items()}
+            for k, by_temp in data["points"].items():
+                for t, pts in zip(self.temps, by_temp):
+                    for pt in pts:
+                        bad = [n for n, v in pt.items() if not math.isfinite(float(v))]
+                        if bad:
+                            raise ModelError(f"stage {k} at {t:g} C: fitted {', '.join(bad)} not finite")
             self.laws = {int(k): {t: laws(pts, t) for t, pts in zip(self.temps, v)}
                          for k, v in data["points"].items()}
         except (KeyError, TypeError, ValueError) as exc:

@@ -19,7 +19,7 @@ def load_sweep():
 
 def test_spread_with_nan_in_the_fits_records_failure(tmp_path, monkeypatch):
     data = json.loads((ROOT / "model/lna122_fits.json").read_text())
-    data["corners"]["tt"]["points"]["1"][1][0]["gm"] = float("nan")
+    data["corners"]["tt"]["points"]["1"][0][1]["gm"] = float("nan")
     fits = tmp_path / "fits.json"
     fits.write_text(json.dumps(data))
     monkeypatch.setattr(model_spread, "FITS", fits)
@@ -28,7 +28,7 @@ def test_spread_with_nan_in_the_fits_records_failure(tmp_path, monkeypatch):
         model_spread.main()
     assert exit_info.value.code not in (0, None)
     text = (tmp_path / "spread" / "spread.md").read_text()
-    assert "FAILED" in text and "tt" in text
+    assert text.count("FAILED") == 1 and "stage 1 at -40 C: fitted gm not finite" in text
 
 
 def test_spread_without_fits_records_failure(tmp_path, monkeypatch):
