@@ -34,6 +34,12 @@ FIT_REFERENCES = (0.225e-3, 0.75e-3, 2.0e-3)   # A into each mirror: about 0.9, 
 SWEEP = (42e9, 222e9, 37)                      # sp lin: 5 GHz steps, 122 GHz among them
 FIT_NFEV = 4000
 
+# The block bench's Y cannot tell a series emitter resistance from a smaller gm, so a free fit
+# drives it to zero. The stage is therefore fitted twice: first with this token resistance, then
+# with re_series held at the re of the first fit's 1/gm law, so that 2qIc is referred through
+# the intrinsic gm and re carries its own 4kT re.
+RE_SERIES_FIRST = 0.01
+
 
 class ModelError(ValueError):
     """Block data or a circuit description the model cannot use; the message says which."""
@@ -320,10 +326,10 @@ def s_to_y(s, z0=Z_REF):
 # ---------------------------------------------------------------- nodal stage
 
 NODE = {"B": 0, "C": 1, "E": 2, "X": 3, "G": 4, "H": 5}
-INNER = 6                       # first free node: internal base and collector of each device
-SIZE = 10
-DEVICES = ((NODE["B"], NODE["E"], NODE["X"], 6, 7),     # Q_ce: base, emitter, collector, bi, ci
-           (NODE["G"], NODE["X"], NODE["C"], 8, 9))     # Q_cb
+INNER = 6                       # first free node: internal base, collector and emitter of each device
+SIZE = 12
+DEVICES = ((NODE["B"], NODE["E"], NODE["X"], 6, 7, 8),      # Q_ce: base, emitter, collector, bi, ci, ei
+           (NODE["G"], NODE["X"], NODE["C"], 9, 10, 11))    # Q_cb
 POINT_PARAMS = ("gm", "cpi", "cmu", "rb", "tau")
 SHARED_PARAMS = ("rc", "cmux", "ccs", "va")
 
@@ -397,37 +403,41 @@ class Nodal:
 
 
 def add_device(net, nodes, p):
-    """One hybrid-pi npn13G2 on nodes (base, emitter, collector, inner base, inner collector).
+    """One hybrid-pi npn13G2 on nodes (base, emitter, collector, inner base, inner collector,
+    inner emitter).
 
-    p: gm, cpi, cmu, rb, tau, rc, cmux, ccs, va, ic, beta. The transconductance is
-    gm e^(-jw tau) from the inner base to the emitter, and ro = VA / Ic."""
-    base, emitter, collector, bi, ci = nodes
+    p: gm, cpi, cmu, rb, tau, rc, cmux, ccs, va, re_series, ic, beta. The transconductance is the
+    intrinsic gm e^(-jw tau) from the inner base to the inner emitter, ro = VA / Ic, and
+    re_series lies between the inner emitter and the emitter."""
+    base, emitter, collector, bi, ci, ei = nodes
     w = net.w
     net.add(base, bi, 1 / p["rb"])
-    net.add(bi, emitter, p["gm"] / p["beta"] + 1j * w * p["cpi"])
+    net.add(bi, ei, p["gm"] / p["beta"] + 1j * w * p["cpi"])
     net.add(bi, ci, 1j * w * p["cmu"])
     net.add(base, ci, 1j * w * p["cmux"])
     net.add(ci, collector, 1 / p["rc"])
-    net.add(ci, emitter, p["ic"] / p["va"])
+    net.add(ci, ei, p["ic"] / p["va"])
     net.add(ci, None, 1j * w * p["ccs"])
-    net.transconductance(ci, emitter, bi, emitter, p["gm"] * np.exp(-1j * w * p["tau"]))
+    net.add(ei, emitter, 1 / p["re_series"])
+    net.transconductance(ci, ei, bi, ei, p["gm"] * np.exp(-1j * w * p["tau"]))
 
 
 def add_device_noise(net, nodes, p, temp_c):
-    """The device's noise: 2qIc, 2qIb (Ib = Ic / beta), 4kT/rb and 4kT/rc."""
-    base, emitter, collector, bi, ci = nodes
+    """The device's noise: 2qIc, 2qIb (Ib = Ic / beta), 4kT/rb, 4kT/rc and 4kT/re_series."""
+    base, emitter, collector, bi, ci, ei = nodes
     kt4 = 4 * K_BOLTZMANN * (temp_c + T_KELVIN)
-    net.source(ci, emitter, 2 * Q_ELECTRON * p["ic"])
-    net.source(bi, emitter, 2 * Q_ELECTRON * p["ic"] / p["beta"])
+    net.source(ci, ei, 2 * Q_ELECTRON * p["ic"])
+    net.source(bi, ei, 2 * Q_ELECTRON * p["ic"] / p["beta"])
     net.source(base, bi, kt4 / p["rb"])
     net.source(ci, collector, kt4 / p["rc"])
+    net.source(ei, emitter, kt4 / p["re_series"])
 
 
 def device_network(f, p, temp_c):
     """(Y, C_Y) of one bare device as a two-port, base and collector, with the emitter grounded."""
     net = Nodal(f)
-    nodes = (0, None, 1, 2, 3)
-    for node in range(4, SIZE):
+    nodes = (0, None, 1, 2, 3, 4)
+    for node in range(5, SIZE):
         net.add(node, None, 1.0)
     add_device(net, nodes, p)
     add_device_noise(net, nodes, p, temp_c)
@@ -475,8 +485,9 @@ def noisy_y(f, y, cy):
 
 # ---------------------------------------------------------------- fitting the stages
 
-def _unpack(x, points):
+def _unpack(x, points, re_series):
     shared = {n: math.exp(x[i]) for i, n in enumerate(SHARED_PARAMS)}
+    shared["re_series"] = re_series
     out = []
     for j, point in enumerate(points):
         p = dict(shared, ic=point["ic"], beta=point["beta"])
@@ -487,18 +498,19 @@ def _unpack(x, points):
     return out
 
 
-def fit_stage(f, points, cbnet, caps, temp_c):
+def fit_stage(f, points, cbnet, caps, temp_c, re_series=RE_SERIES_FIRST):
     """Fit one stage at one temperature to the block bench's three-ports at its currents.
 
     points: [{ic, beta, y (n, 3, 3)}]. The devices' gm, Cpi, Cmu, rb and tau are fitted at each
-    current, R_c, the outer C_mu, C_cs and the Early voltage once over all of them. Each entry
-    of Y is weighed by its own rms over the sweep. Returns (params per current, rms error)."""
+    current, R_c, the outer C_mu, C_cs and the Early voltage once over all of them, with the
+    series emitter resistance held at re_series. Each entry of Y is weighed by its own rms over
+    the sweep. Returns (params per current, rms error)."""
     vt = thermal_voltage(temp_c)
     norms = [np.sqrt(np.mean(np.abs(pt["y"]) ** 2, axis=0)) for pt in points]
 
     def residual(x):
         parts = []
-        for p, pt, norm in zip(_unpack(x, points), points, norms):
+        for p, pt, norm in zip(_unpack(x, points, re_series), points, norms):
             y, _ = stage_network(f, p, cbnet, caps)
             r = (y - pt["y"]) / norm
             parts += [r.real.ravel(), r.imag.ravel()]
@@ -507,7 +519,7 @@ def fit_stage(f, points, cbnet, caps, temp_c):
     # start: gm a little under Ic/VT, Cpi from a 0.25 ps transit time over 8 fF
     x0 = [math.log(v) for v in (20.0, 3e-15, 5e-15, 100.0)]
     for pt in points:
-        gm = pt["ic"] / (1.3 * vt)
+        gm = pt["ic"] / (1.1 * vt)
         x0 += [math.log(gm), math.log(8e-15 + 0.25e-12 * gm), math.log(4e-15), math.log(15.0), 0.1]
     names = list(SHARED_PARAMS) + list(POINT_PARAMS) * len(points)
     low = [BOUNDS[n][0] if n == "tau" else math.log(BOUNDS[n][0]) for n in names]
@@ -517,7 +529,7 @@ def fit_stage(f, points, cbnet, caps, temp_c):
     if solution.status <= 0:
         raise ModelError(f"stage fit at {temp_c:g} C did not converge ({solution.message})")
     rms = float(np.sqrt(np.mean(solution.fun ** 2)))
-    return _unpack(solution.x, points), rms
+    return _unpack(solution.x, points, re_series), rms
 
 
 # ---------------------------------------------------------------- bias and temperature laws
@@ -546,7 +558,7 @@ def laws(points, temp_c):
            "ln_ic": np.log(ic).tolist(), "temp_c": temp_c}
     for name in ("cmu", "rb", "tau", "beta"):
         law[name] = [p[name] for p in points]
-    for name in SHARED_PARAMS:
+    for name in SHARED_PARAMS + ("re_series",):
         law[name] = points[0][name]
     return law
 
@@ -558,7 +570,7 @@ def at_current(law, ic):
     p = {"ic": ic, "gm": gm, "cpi": (law["tauF"] + law["tauK"] * ic) * gm + law["cje"]}
     for name in ("cmu", "rb", "tau", "beta"):
         p[name] = lagrange(math.log(ic), law["ln_ic"], law[name])
-    for name in SHARED_PARAMS:
+    for name in SHARED_PARAMS + ("re_series",):
         p[name] = law[name]
     return p
 
@@ -822,8 +834,10 @@ def build(corner, circuit, f, stage_data, block_data, caps, bias, keep=(F122,)):
                 if not (ic > 0 and ib > 0):
                     raise ModelError(f"stage {k} at {t:g} C: Ic = {ic}, Ib = {ib} is not a live stage")
                 pts.append({"ic": ic, "beta": ic / ib, "y": run["y"][:, ports][:, :, ports]})
-            fitted, rms = fit_stage(f, pts, cbnet, caps[k], t)
-            points[k].append([{n: float(p[n]) for n in POINT_PARAMS + SHARED_PARAMS + ("ic", "beta")}
+            fitted, _ = fit_stage(f, pts, cbnet, caps[k], t)
+            re_law = laws(fitted, t)["re"]
+            fitted, rms = fit_stage(f, pts, cbnet, caps[k], t, max(re_law, RE_SERIES_FIRST))
+            points[k].append([{n: float(p[n]) for n in POINT_PARAMS + SHARED_PARAMS + ("re_series", "ic", "beta")}
                               for p in fitted])
             quality[(k, t)] = rms
     keep_index = [int(np.argmin(np.abs(f - x))) for x in keep]

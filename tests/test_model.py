@@ -44,7 +44,7 @@ TRUTH = [
     {"ic": 3.0e-3, "beta": 660.0, "gm": 0.0545, "cpi": 19.5e-15, "cmu": 1.99e-15, "rb": 27.9, "tau": 0.026e-12},
     {"ic": 8.2e-3, "beta": 440.0, "gm": 0.0835, "cpi": 24.8e-15, "cmu": 2.16e-15, "rb": 24.9, "tau": 0.020e-12},
 ]
-SHARED = {"rc": 10.6, "cmux": 5.1e-15, "ccs": 2.7e-15, "va": 120.0}
+SHARED = {"rc": 10.6, "cmux": 5.1e-15, "ccs": 2.7e-15, "va": 120.0, "re_series": 7.5}
 
 
 @pytest.fixture(scope="module")
@@ -55,7 +55,7 @@ def fitted():
     for truth in TRUTH:
         y, _ = lm.stage_network(f, dict(truth, **SHARED), cbnet, CAPS)
         points.append({"ic": truth["ic"], "beta": truth["beta"], "y": y})
-    return lm.fit_stage(f, points, cbnet, CAPS, 27.0)
+    return lm.fit_stage(f, points, cbnet, CAPS, 27.0, SHARED["re_series"])
 
 
 @pytest.mark.parametrize("name", ["gm", "cpi", "cmu", "rb"])
@@ -336,8 +336,8 @@ def test_committed_fits_hold_mirror_ratios_in_band():
 # ---------------------------------------------------------------- one bare device
 
 # A bare device with no Cmu, no C_cs and no output conductance, so that its two-port has closed forms.
-BARE = {"ic": 3e-3, "beta": 500.0, "gm": 0.09, "cpi": 20e-15, "cmu": 0.0, "cmux": 0.0, "ccs": 0.0,
-        "rb": 25.0, "tau": 0.03e-12, "rc": 10.0, "va": 1e15}
+BARE = {"ic": 3e-3, "beta": 500.0, "gm": 0.11, "cpi": 20e-15, "cmu": 0.0, "cmux": 0.0, "ccs": 0.0,
+        "rb": 25.0, "tau": 0.03e-12, "rc": 10.0, "va": 1e15, "re_series": 8.0}
 T_BARE = T0 - 273.15
 
 
@@ -346,33 +346,36 @@ def bare(**change):
     return lm.device_network(f, dict(BARE, **change), T_BARE)
 
 
-def closed_form_y(p):
+def closed_form(p, source=0.0):
+    """y_pi, the intrinsic transconductance and the denominator 1 + (R + rb) y_pi + re (y_pi + gm)
+    for a base driven from resistance R."""
     w = 2 * np.pi * lm.F122
     y_pi = p["gm"] / p["beta"] + 1j * w * p["cpi"]
-    divider = 1 / (1 + p["rb"] * y_pi)
-    return y_pi * divider, p["gm"] * np.exp(-1j * w * p["tau"]) * divider
+    g = p["gm"] * np.exp(-1j * w * p["tau"])
+    return y_pi, g, 1 + (source + p["rb"]) * y_pi + p["re_series"] * (y_pi + g)
 
 
 def test_bare_device_admittance():
     y, _ = bare()
-    y11, y21 = closed_form_y(BARE)
-    assert y[0, 0, 0] == pytest.approx(y11, rel=1e-9)
-    assert y[0, 1, 0] == pytest.approx(y21, rel=1e-9)
+    y_pi, g, d = closed_form(BARE)
+    assert y[0, 0, 0] == pytest.approx(y_pi / d, rel=1e-9)
+    assert y[0, 1, 0] == pytest.approx(g / d, rel=1e-9)
     assert y[0, 0, 1] == pytest.approx(0.0, abs=1e-15)
-    assert y21.real > 0
+    assert (g / d).real > 0
 
 
 def test_bare_device_noise_factor():
-    """F at a 50 ohm source from 4kT rb, 2qIb and 2qIc referred to the source by hand."""
+    """F at a 50 ohm source from 4kT (rb + re), 2qIb and 2qIc referred to the source by hand;
+    the collector's shot noise goes through the intrinsic gm."""
     y, cy = bare()
     net = lm.noisy_y(np.array([lm.F122]), y, cy)
-    w = 2 * np.pi * lm.F122
-    y_pi = BARE["gm"] / BARE["beta"] + 1j * w * BARE["cpi"]
-    rs, rb, ic = lm.Z_REF, BARE["rb"], BARE["ic"]
+    y_pi, _, _ = closed_form(BARE)
+    rs, rb, re_, ic = lm.Z_REF, BARE["rb"], BARE["re_series"], BARE["ic"]
     q = 1.602176634e-19
     kt4 = 4 * K_BOLTZMANN * T0
-    excess = (kt4 * rb
-              + 2 * q * ic / BARE["beta"] * abs(rs + rb) ** 2
-              + 2 * q * ic * abs(1 + (rs + rb) * y_pi) ** 2 / BARE["gm"] ** 2)
+    loop = rs + rb + re_
+    excess = (kt4 * (rb + re_)
+              + 2 * q * ic / BARE["beta"] * loop ** 2
+              + 2 * q * ic * abs(1 + loop * y_pi) ** 2 / BARE["gm"] ** 2)
     expected = 10 * math.log10(1 + excess / (kt4 * rs))
     assert float(lm.noise_figure_db(net)[0]) == pytest.approx(expected, abs=1e-6)
