@@ -249,18 +249,18 @@ def test_fit_data_without_points_fails():
 
 # ---------------------------------------------------------------- the trim table from the model
 
-def test_regenerated_table_within_one_step():
-    """Every threshold the model gives lies between the committed table's neighbours of the
-    same one, so no measured gain takes a code more than one away from the committed pick."""
+def test_committed_table_is_the_models():
+    """The committed table is the one make trim-table writes from the committed fits."""
     _, fits = lm.load_fits(lm.ROOT / "model/lna122_fits.json")
     result, _ = gen.table_from_fits(fits)
-    committed = trim.load_table().thresholds_db
-    bounds = (-math.inf,) + committed + (math.inf,)
-    for i, threshold in enumerate(result["thresholds_db"]):
-        assert bounds[i] < threshold < bounds[i + 2], f"threshold {i + 1}"
-    for gain in np.linspace(committed[0] - 2, committed[-1] + 2, 401):
-        new = sum(1 for t in result["thresholds_db"] if gain >= t)
-        assert abs(new - trim.code_for_gain(trim.load_table(), gain)) <= 1
+    committed = trim.load_table()
+    assert committed.reset_code == result["reset_code"]
+    assert committed.target_db == pytest.approx(result["target_db"], abs=1e-3)
+    for i, (old, new) in enumerate(zip(committed.thresholds_db, result["thresholds_db"]), start=1):
+        assert new == pytest.approx(old, abs=1e-3), f"threshold {i}"
+    header = trim.TABLE_PATH.read_text()
+    assert f"at revision {fits['revision']} with:" in header
+    assert "model/lna122_fits.json" in header
 
 
 # ---------------------------------------------------------------- bias laws
