@@ -26,7 +26,7 @@ TEMPS = (-40.0, 27.0, 85.0)
 SWEEP_POINTS = 9
 
 # the model bench's worst gain error over slow, tt and fast at -40, 27 and 85 C, rounded up
-GAIN_ERROR_DB = 0.17
+GAIN_ERROR_DB = 0.24
 
 
 def by_code(models):

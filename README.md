@@ -38,7 +38,7 @@ from one gain measured at 27 C, 2.5 V and code 3.
 | figure | limit | worst | where | source |
 |---|---|---|---|---|
 | S21 at 122 GHz after trim | at least 10 dB | 10.93 dB | slow, 85 C, code 1 | extracted |
-| S21 at 122 GHz after trim, typical corner | at least 10 dB | 14.94 dB | tt, 27 C, code 4 | extracted |
+| S21 at 122 GHz after trim, typical corner | at least 10 dB | 13.40 dB | tt, 27 C, code 5 (trim bench, commit 6be9902) | extracted |
 | noise figure at 122 GHz | at most 10 dB | 9.65 dB | slow, 85 C | extracted |
 | S11 over 122 to 123 GHz | at most -8 dB | -9.31 dB | fast, -40 C, code 7 | extracted |
 | stability factor mu, 1 to 300 GHz, every code | above 1 | 1.040 | fast, -40 C, 1 GHz | extracted |

@@ -5,9 +5,11 @@
 `model/lna122_model.py` describes the LNA at 122 GHz as a cascade of noisy scikit-rf two-ports:
 the input network, stage 1, the inter-stage network, stage 2 and the output network. Each stage
 is a node-admittance model of its two npn13G2, the common emitter under the common base, which
-carry the same current and share one set of small-signal parameters. The drawn core's extracted
-wiring capacitances on the stage's nets (b, c, e, x, the CB base and C_cb's plate) are placed
-between the model's nodes as Magic extracted them, and every other net counts as AC ground.
+carry the same current and share one set of small-signal parameters. Each device has an inner
+base, an inner collector and an inner emitter, with rb, R_c and re in series with its terminals.
+The drawn core's extracted wiring capacitances on the stage's nets (b, c, e, x, the CB base and
+C_cb's plate) are placed between the model's nodes as Magic extracted them, and every other net
+counts as AC ground.
 
 The stage's parameters are fitted per corner to a block simulation of the extracted core
 (`benches/model_blocks.py`). Both stages are fed by their own mirrors at code 0 with 0.225, 0.75
@@ -18,115 +20,175 @@ voltage once over all three. Each entry of Y is weighed by its own rms. The laws
 fits to any current, and a parabola through the three temperatures carries them to any
 temperature.
 
+The block bench's Y cannot tell a series emitter resistance from a smaller gm: with re free, the
+fit drives it to its lower bound. Each stage is therefore fitted twice. The first fit holds re
+at 0.01 ohm, and the constant term of its 1/gm law (11.5, 9.7 and 7.8 ohm at slow, tt and fast,
+27 C) becomes re of the second fit. The second fit's gm is then the intrinsic one, through which
+2qIc is referred to the input, and re carries its own 4kT re.
+
 | quantity | law |
 |---|---|
-| transconductance | 1/gm = n VT/Ic + re + rk Ic |
+| transconductance (intrinsic) | 1/gm = n VT/Ic + re_law + rk Ic |
 | input capacitance | Cpi = (tauF + tauK Ic) gm + Cje |
 | Cmu, rb, excess delay, beta | parabola in ln Ic through the three fits |
-| R_c, outer Cmu, C_cs, VA (ro = VA/Ic) | one value at each temperature |
-| noise | 2qIc, 2qIb (beta from the block bench's DC), 4kT/rb, 4kT/R_c, and the base network's and the emitter line's thermal noise |
+| R_c, outer Cmu, C_cs, VA (ro = VA/Ic), re | one value at each temperature |
+| noise | 2qIc, 2qIb (beta from the block bench's DC), 4kT/rb, 4kT/R_c, 4kT/re, and the base network's and the emitter line's thermal noise |
 
 The passive parts enter as follows. The Q 15 line ladders are built from the equations of
 `cells/lna122_tline.spice` (16 pi sections, R = w0 L/15). The kit's MIMs, R_c and the
 cascode-base network (R_g, C_cb, R_d and C_d) are simulated at the corner as two-ports, one deck
 each, at the three temperatures. The pads are the 20 fF of the network cell. Passive noise is
-2kT (Z + Z^H) in chain form at the run's temperature. The stage currents at a code come from the
-operating point of the whole LNA with the extracted core, the fixture's PTAT references and an
-ammeter in each collector.
+2kT (Z + Z^H) in chain form at the run's temperature.
 
-The fitted laws of stage 1 at 27 C are listed below (`make model-fits`, revision 7e2fe09). Stage
+The fitted laws of stage 1 at 27 C are listed below (`make model-fits`, revision 2c98515). Stage
 2's agree with them to 0.1 %.
 
-| corner | n | re (ohm) | tauF (ps) | Cje (fF) | Cmu at 3 mA (fF) | rb at 3 mA (ohm) | VA (V) |
-|---|---|---|---|---|---|---|---|
-| slow | 1.041 | 11.5 | 0.137 | 13.3 | 2.16 | 32.2 | 36 |
-| tt | 1.040 | 9.7 | 0.148 | 11.4 | 1.99 | 27.7 | 45 |
-| fast | 1.038 | 7.8 | 0.151 | 9.6 | 1.83 | 23.2 | 61 |
+| corner | n | re (ohm) | re_law (ohm) | tauF (ps) | Cje (fF) | Cmu at 3 mA (fF) | rb at 3 mA (ohm) | VA (V) |
+|---|---|---|---|---|---|---|---|---|
+| slow | 1.050 | 11.53 | 0.07 | 0.309 | 13.1 | 3.25 | 21.1 | 10 |
+| tt | 1.045 | 9.67 | 0.08 | 0.271 | 11.3 | 2.97 | 18.4 | 12 |
+| fast | 1.040 | 7.78 | 0.08 | 0.234 | 9.5 | 2.69 | 15.8 | 18 |
 
-The fits reproduce the block bench's three-ports to 0.45 to 0.64 % rms over the sweep.
+With re inside the device, tauF, Cmu and the output conductance take up what re did to the
+terminal Y, so they are no longer the device's own values. The fits reproduce the block bench's
+three-ports to 0.64 % (fast), 0.78 % (tt) and 0.92 % (slow) rms over the sweep, against 0.45
+to 0.64 % with re outside the device.
 
-## 2. Model against the transistors
+## 2. Bias law
+
+The model takes each stage's current from its own bias law, never from the operating point of
+the LNA that it is compared with. The bias block (`benches/model_blocks.py`) holds the core at
+DC with an ideal reference current into each mirror, the collectors at vcc through R_c, the bases
+fed through R_b and the emitters grounded. At each code and fit temperature it sets the reference
+to 0.8, 1.0 and 1.2 times the fixture's PTAT value, and a straight line through the three
+collector currents is the law I_C(I_ref). The PTAT value is read from the fixture, I_ptat =
+i01 (T + 273.15)/300.15 for stage 1 and the same with i02 for stage 2. A fixture whose sources
+take another form makes the model fail, not guess.
+
+The mirror ratio is the CE current over the reference current at code 0 and 27 C. The design
+intends 4 times the reference less the mirror's base current and the off units' bleed, about
+3.8, and the core bench shows the CE current 7.7 % above that equation at code 0. The project
+rows mirror_ratio1 and mirror_ratio2 therefore hold both ratios between 3.6 and 4.6, which keeps
+4.1 within about 12 %. The ratios at 2.5 V from `make model-fits` (revision 2c98515) are listed
+below.
+
+| corner | mirror_ratio1 | mirror_ratio2 | stage 1 at code 0, 27 C (mA) | stage 2 at code 0, 27 C (mA) |
+|---|---|---|---|---|
+| slow | 3.967 | 3.957 | 5.951 | 7.023 |
+| tt | 4.079 | 4.081 | 6.119 | 7.243 |
+| fast | 4.193 | 4.213 | 6.290 | 7.478 |
+
+The planted fault mirror_diode_doubled (two emitters in each mirror diode) gives mirror ratios
+of 2.063 and 2.073 at slow, 27 C (`signoff sim signoff/lna122.toml model --corner slow --at
+temp=27 -j 1` on a patched copy of the tree at commit ac75f40, layout rebuilt). Both rows miss, while the
+model row still meets at 0.035 dB, because the law and the transistors lose the same current.
+The fault's entry names the mirror_ratio1 row.
+
+## 3. Model against the transistors
 
 The model bench (`benches/model.py`) runs the trim bench's deck: one S21 at 27 C, 2.5 V and code 3,
 the committed table's code, then S21 and NF at the row's temperature and supply. It fits the
-corner, takes the stage currents at that code from the operating point, and prints
-gain_error_db = |model S21 - transistor S21|. The figures below come from
-`signoff sim signoff/lna122.toml model --corner CORNER -j 1` at commit 2573e93, extracted core,
-at each corner's own supply.
+corner, takes the stage currents at that code from the bias law, and prints gain_error_db =
+|model S21 - transistor S21|. It also runs the operating point of the whole LNA at the same code
+and prints the transistors' stage currents next to the law's, with current_error_pct, the larger
+difference of the two stages in percent of the transistors'.
 
-| corner | temp (C) | code | stage 1 (mA) | stage 2 (mA) | model S21 (dB) | transistor S21 (dB) | gain_error_db | model NF (dB) | transistor NF (dB) |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | -40 | 4 | 3.20 | 1.45 | 16.741 | 16.724 | 0.018 | 5.64 | 5.41 |
-| tt | 27 | 4 | 4.05 | 1.86 | 14.931 | 14.939 | 0.008 | 7.04 | 6.72 |
-| tt | 85 | 4 | 4.76 | 2.21 | 13.055 | 13.100 | 0.045 | 8.30 | 7.92 |
-| slow | -40 | 1 | 4.22 | 3.41 | 16.300 | 16.324 | 0.024 | 6.90 | 6.49 |
-| slow | 27 | 1 | 5.30 | 4.31 | 13.474 | 13.573 | 0.099 | 8.63 | 8.11 |
-| slow | 85 | 1 | 6.16 | 5.05 | 10.765 | 10.928 | 0.163 | 10.25 | 9.65 |
-| fast | -40 | 7 | 2.43 | 0.88 | 14.910 | 14.905 | 0.005 | 4.79 | 4.66 |
-| fast | 27 | 7 | 3.08 | 1.13 | 13.910 | 13.906 | 0.004 | 5.99 | 5.80 |
-| fast | 85 | 7 | 3.63 | 1.35 | 12.834 | 12.840 | 0.005 | 7.04 | 6.81 |
+The figures below come from `signoff sim signoff/lna122.toml model --corner CORNER -j 1` at commit
+6be9902, extracted core, at each corner's own supply.
 
-The worst gain error is 0.16 dB at slow, 85 C, against the row's limit of 1 dB. The model's NF
-reads 0.1 to 0.6 dB above the transistors'. NF is recorded here and is judged by no row.
+| corner | temp (C) | code | stage 1 law / transistors (mA) | stage 2 law / transistors (mA) | current_error_pct | model S21 (dB) | transistor S21 (dB) | gain_error_db | model NF (dB) | transistor NF (dB) | NF error (dB) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | -40 | 5 | 2.92 / 2.89 | 1.20 / 1.19 | +1.16 | 15.193 | 15.109 | 0.083 | 5.16 | 5.53 | -0.37 |
+| tt | 27 | 5 | 3.71 / 3.67 | 1.54 / 1.53 | +1.16 | 13.465 | 13.398 | 0.067 | 6.60 | 6.85 | -0.25 |
+| tt | 85 | 5 | 4.36 / 4.32 | 1.84 / 1.82 | +1.15 | 11.671 | 11.636 | 0.035 | 7.90 | 8.05 | -0.15 |
+| slow | -40 | 1 | 4.26 / 4.22 | 3.46 / 3.41 | +1.33 | 16.259 | 16.324 | 0.065 | 6.24 | 6.49 | -0.25 |
+| slow | 27 | 1 | 5.34 / 5.30 | 4.37 / 4.31 | +1.30 | 13.419 | 13.573 | 0.154 | 8.08 | 8.11 | -0.02 |
+| slow | 85 | 1 | 6.21 / 6.16 | 5.11 / 5.05 | +1.25 | 10.694 | 10.928 | 0.234 | 9.78 | 9.65 | +0.13 |
+| fast | -40 | 7 | 2.46 / 2.43 | 0.89 / 0.88 | +1.46 | 15.038 | 14.905 | 0.133 | 4.32 | 4.66 | -0.34 |
+| fast | 27 | 7 | 3.12 / 3.08 | 1.14 / 1.13 | +1.43 | 14.035 | 13.906 | 0.129 | 5.51 | 5.80 | -0.29 |
+| fast | 85 | 7 | 3.68 / 3.63 | 1.36 / 1.35 | +1.39 | 12.955 | 12.840 | 0.115 | 6.57 | 6.81 | -0.24 |
 
-One run of the model bench takes about 19 s of CPU (18.6 s user, 0.6 s sys, tt at 27 C through
-the bench's own environment): the stage block bench, ten passive decks, the operating point, the
-transistors' trim run and the fit. A corner's three temperatures take about a minute, because
-every run fits its corner again.
+The mirror ratios at each corner's own supply are listed below (same runs).
 
-## 3. Trim table from the model
+| corner | mirror_ratio1 | mirror_ratio2 |
+|---|---|---|
+| tt | 4.079 | 4.081 |
+| slow | 3.937 | 3.927 |
+| fast | 4.238 | 4.261 |
 
-`make trim-table` now takes each corner's window (S21 at every code at 27, -40 and 85 C, 2.5 V)
-from the model's fits of all three corners in `model/lna122_fits.json`, and applies the table's
-rule unchanged. The model carries no mismatch, so G_t keeps the 0.543 dB margin below the slow
-die's code-0 gain that the window sweeps' samples gave. The regenerated table is compared with
-the committed one below (fits of revision 7e2fe09, `tests/test_model.py`).
+The worst gain error is 0.23 dB at slow, 85 C, against the row's limit of 1 dB. The law's
+currents read 1.1 to 1.5 % above the transistors' operating point at every corner and temperature.
+The model's NF now reads -0.37 to +0.13 dB from the transistors', against +0.1 to +0.6 dB with re
+outside the device (commit 2573e93). NF is recorded here and is judged by no row.
+
+One run of the model bench now takes about 75 s of CPU at one temperature (tt, 27 C), because the
+stages are fitted twice and the bias block adds 72 operating points.
+
+## 4. Trim table
+
+`make trim-table` takes each corner's window (S21 at every code at 27, -40 and 85 C, 2.5 V) from
+the model's fits of all three corners in `model/lna122_fits.json`, and applies the table's rule.
+The model carries no mismatch, so G_t keeps the 0.543 dB margin below the slow die's code-0 gain
+that the window sweeps' samples gave. The committed `model/trim_table.toml` is exactly this
+table, generated from the fits of revision 2c98515, and its header says so. `tests/test_model.py`
+regenerates it from the committed fits and fails if any threshold or G_t moves by more than
+1 mdB. The table is compared below with the one from the window sweeps (circuit 2de4668) that it
+replaced.
 
 | threshold | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|
-| committed (dB) | 11.042 | 12.191 | 13.531 | 14.990 | 16.548 | 18.267 | 20.109 |
-| from the model (dB) | 11.043 | 12.174 | 13.468 | 14.891 | 16.423 | 18.128 | 19.960 |
-| difference (dB) | +0.001 | -0.017 | -0.063 | -0.099 | -0.125 | -0.139 | -0.149 |
+| window sweeps (dB) | 11.042 | 12.191 | 13.531 | 14.990 | 16.548 | 18.267 | 20.109 |
+| model, committed (dB) | 11.027 | 12.145 | 13.419 | 14.820 | 16.332 | 18.014 | 19.833 |
 
-G_t is 14.159 dB against the committed 14.243 dB. The largest difference is 0.13 of the smallest
-step (1.149 dB), so the committed table was kept. The test fails if a threshold leaves the span
-between its committed neighbours.
+G_t is 14.099 dB, against 14.243 dB from the window sweeps.
 
-The model puts the slow die's gain at the reset code at 11.039 dB, 0.003 dB under the first
-threshold, where the transistors give 11.047 dB. The model's own pick for that die is therefore
-code 0 and the tester's code 1.
+The trim bench with this table (`signoff sim signoff/lna122.toml trim --corner tt,slow,fast -j 2`,
+commit 6be9902) gives the nominal dies the codes below. Its mismatch samples were stopped before
+they finished, so the clamped and spread rows' samples were not rerun with this table.
 
-## 4. Spread against bias current and temperature
+| corner | measured gain at code 3 (dB) | code | clamped | S21 at -40 C (dB) | S21 at 27 C (dB) | S21 at 85 C (dB) |
+|---|---|---|---|---|---|---|
+| slow | 11.047 | 1 | 0 | 16.32 | 13.57 | 10.93 |
+| tt | 16.468 | 5 | 0 | 15.11 | 13.40 | 11.64 |
+| fast | 20.625 | 7 | 0 | 14.91 | 13.91 | 12.84 |
+
+The tt die moved from code 4 to code 5, and these three dies now spread by 1.42 dB at -40 C,
+0.51 dB at 27 C and 1.91 dB at 85 C.
+
+## 5. Spread against bias current and temperature
 
 `make model-spread` evaluates the committed fits at 2.5 V and writes the full tables and a plot
-to `build/model_spread` (fits of revision 7e2fe09). The spread of S21 over slow, tt and fast before
-trim is listed below for codes 0 and 7.
+to `build/model_spread` (fits of revision 2c98515). A failed run writes `spread.md` with FAILED
+and its cause, and exits non-zero. `make model-fits` does the same in `build/model_fits/fits.md`.
+The spread of S21 over slow, tt and fast before trim is listed below for codes 0 and 7.
 
 | temp (C) | code | least S21 (dB) | most S21 (dB) | spread (dB) | worst NF (dB) |
 |---|---|---|---|---|---|
-| -40 | 0 | 17.70 | 26.74 | 9.04 | 6.94 |
-| -40 | 7 | 7.65 | 14.87 | 7.22 | 7.48 |
-| 27 | 0 | 14.70 | 25.17 | 10.47 | 8.70 |
-| 27 | 7 | 5.49 | 13.87 | 8.37 | 9.28 |
-| 85 | 0 | 11.88 | 23.46 | 11.57 | 10.33 |
-| 85 | 7 | 3.38 | 12.78 | 9.40 | 10.93 |
+| -40 | 0 | 17.65 | 26.79 | 9.14 | 6.30 |
+| -40 | 7 | 7.72 | 15.00 | 7.28 | 6.87 |
+| 27 | 0 | 14.64 | 25.22 | 10.58 | 8.19 |
+| 27 | 7 | 5.56 | 13.99 | 8.43 | 8.74 |
+| 85 | 0 | 11.80 | 23.50 | 11.70 | 9.93 |
+| 85 | 7 | 3.45 | 12.90 | 9.45 | 10.44 |
 
-Each corner's nominal die after the committed table's pick, made from the model's own gain at
-the reset code, is listed below.
+The model's gain at the reset code can sit on the other side of a threshold from the tester's.
+A die whose model gain lies within 0.24 dB of a threshold, the model bench's worst gain error
+rounded up, is therefore taken at both codes, and the worse spread is reported. Each corner's
+nominal die after the committed table's pick is listed below.
 
 | corner | code | S21 at -40 C (dB) | S21 at 27 C (dB) | S21 at 85 C (dB) |
 |---|---|---|---|---|
-| slow | 0 | 17.70 | 14.70 | 11.88 |
-| tt | 4 | 16.74 | 14.93 | 13.06 |
-| fast | 7 | 14.87 | 13.87 | 12.78 |
+| slow | 0 (model's pick) | 17.65 | 14.64 | 11.80 |
+| slow | 1 (within 0.24 dB) | 16.37 | 13.56 | 10.88 |
+| tt | 5 (model's pick) | 15.19 | 13.47 | 11.67 |
+| tt | 4 (within 0.24 dB) | 16.79 | 14.97 | 13.09 |
+| fast | 7 | 15.00 | 13.99 | 12.90 |
 
-These three dies spread by 2.83 dB at -40 C, 1.06 dB at 27 C and 1.17 dB at 85 C. Mismatch and
-supply are not in the model, and the spread rows, which hold them, give more (`signoff/pending`).
-With stage 1 at its code-0 current, S21 at 27 C rises by 10.5 dB (slow), 11.6 dB (tt) and
-13.5 dB (fast) over stage 2's fitted currents (about 0.8 to 8 mA), while the NF moves by at most
-0.6 dB.
+At the model's picks these three dies spread by 2.66 dB at -40 C, 1.18 dB at 27 C and 1.23 dB
+at 85 C. Over every listed code the worst spread is 2.66, 1.42 and 2.21 dB. Mismatch and supply
+are not in the model, and the spread rows, which hold them, give more (`signoff/pending`).
 
-## 5. Findings
+## 6. Findings
 
 Each finding below was met while the model was built. The first three come from development runs
 whose scripts are not kept.
@@ -136,4 +198,5 @@ whose scripts are not kept.
 | A deck of all ten passive two-ports (20 ports) never finished. | ngspice's sp analysis took 0.3 s with six ports and 5.6 s with eight, and did not finish in 40 s with ten. | Each passive block has its own two-port deck. |
 | Stage fits without the extracted wiring capacitances left the LNA's S21 up to 1.5 dB low at 122 GHz, with 1 to 6 % rms left in Y. | The 1 to 4 fF on x, the CB base and C_cb's plate shape Re Y22, to which the resonant load line is most sensitive. | The capacitances are read from the extracted netlist and placed between the model's nodes. |
 | Emitter degeneration by TL_E added as Z_e on a two-port overstated S21 by 1.6 dB. | The CB base network returns its current to ground, not through the emitter. | The block bench has a port on each emitter, and the model closes e through the line inside the nodal stage. |
-| The model's NF reads 0.1 to 0.6 dB above the transistors'. | Not traced. The fitted gm holds re, and the model gives re no noise of its own. | Recorded, not gated. |
+| The model's NF read 0.1 to 0.6 dB above the transistors' (commit 2573e93). | The fitted gm held re (gm re of 0.9 to 2.3), so 2qIc was referred to the input through the extrinsic gm. That gives 2qIc (1/gm + re)^2 at the input, 2qIc re^2 more than the intrinsic device's 2qIc/gm^2 + 4kT re. | Each device has an inner emitter with re and 4kT re, held at the first fit's re (section 1). The NF error at each corner is in section 3. |
+| The model row met with the mirror diode doubled. | The model took its stage currents from the operating point of the same transistor LNA. | The model has its own bias law (section 2), and two rows hold its mirror ratios. |
