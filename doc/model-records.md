@@ -82,6 +82,8 @@ The planted fault mirror_diode_doubled (two emitters in each mirror diode) gives
 of 2.063 and 2.073 at slow, 27 C (`signoff sim signoff/lna122.toml model --corner slow --at
 temp=27 -j 1` on a patched copy of the tree at commit ac75f40, layout rebuilt). Both rows miss, while the
 model row still meets at 0.035 dB, because the law and the transistors lose the same current.
+The same run on the tree at commit 6be9902, with re in the device, gives the same ratios and
+0.055 dB.
 The fault's entry names the mirror_ratio1 row.
 
 ## 3. Model against the transistors
