@@ -34,6 +34,12 @@ FIT_REFERENCES = (0.225e-3, 0.75e-3, 2.0e-3)   # A into each mirror: about 0.9, 
 SWEEP = (42e9, 222e9, 37)                      # sp lin: 5 GHz steps, 122 GHz among them
 FIT_NFEV = 4000
 
+# The block bench's Y cannot tell a series emitter resistance from a smaller gm, so a free fit
+# drives it to zero. The stage is therefore fitted twice: first with this token resistance, then
+# with re_series held at the re of the first fit's 1/gm law, so that 2qIc is referred through
+# the intrinsic gm and re carries its own 4kT re.
+RE_SERIES_FIRST = 0.01
+
 
 class ModelError(ValueError):
     """Block data or a circuit description the model cannot use; the message says which."""
@@ -320,10 +326,10 @@ def s_to_y(s, z0=Z_REF):
 # ---------------------------------------------------------------- nodal stage
 
 NODE = {"B": 0, "C": 1, "E": 2, "X": 3, "G": 4, "H": 5}
-INNER = 6                       # first free node: internal base and collector of each device
-SIZE = 10
-DEVICES = ((NODE["B"], NODE["E"], NODE["X"], 6, 7),     # Q_ce: base, emitter, collector, bi, ci
-           (NODE["G"], NODE["X"], NODE["C"], 8, 9))     # Q_cb
+INNER = 6                       # first free node: internal base, collector and emitter of each device
+SIZE = 12
+DEVICES = ((NODE["B"], NODE["E"], NODE["X"], 6, 7, 8),      # Q_ce: base, emitter, collector, bi, ci, ei
+           (NODE["G"], NODE["X"], NODE["C"], 9, 10, 11))    # Q_cb
 POINT_PARAMS = ("gm", "cpi", "cmu", "rb", "tau")
 SHARED_PARAMS = ("rc", "cmux", "ccs", "va")
 
@@ -353,8 +359,11 @@ class Nodal:
     def transconductance(self, c, e, bp, bn, g):
         """Current g (v_bp - v_bn) from node c to node e."""
         for node, sign in ((c, 1), (e, -1)):
-            self.y[:, node, bp] += sign * g
-            self.y[:, node, bn] -= sign * g
+            if node is None:
+                continue
+            for control, polarity in ((bp, 1), (bn, -1)):
+                if control is not None:
+                    self.y[:, node, control] += sign * polarity * g
 
     def add_block(self, nodes, y):
         for i, a in enumerate(nodes):
@@ -393,39 +402,68 @@ class Nodal:
         return y, cy
 
 
+def add_device(net, nodes, p):
+    """One hybrid-pi npn13G2 on nodes (base, emitter, collector, inner base, inner collector,
+    inner emitter).
+
+    p: gm, cpi, cmu, rb, tau, rc, cmux, ccs, va, re_series, ic, beta. The transconductance is the
+    intrinsic gm e^(-jw tau) from the inner base to the inner emitter, ro = VA / Ic, and
+    re_series lies between the inner emitter and the emitter."""
+    base, emitter, collector, bi, ci, ei = nodes
+    w = net.w
+    net.add(base, bi, 1 / p["rb"])
+    net.add(bi, ei, p["gm"] / p["beta"] + 1j * w * p["cpi"])
+    net.add(bi, ci, 1j * w * p["cmu"])
+    net.add(base, ci, 1j * w * p["cmux"])
+    net.add(ci, collector, 1 / p["rc"])
+    net.add(ci, ei, p["ic"] / p["va"])
+    net.add(ci, None, 1j * w * p["ccs"])
+    net.add(ei, emitter, 1 / p["re_series"])
+    net.transconductance(ci, ei, bi, ei, p["gm"] * np.exp(-1j * w * p["tau"]))
+
+
+def add_device_noise(net, nodes, p, temp_c):
+    """The device's noise: 2qIc, 2qIb (Ib = Ic / beta), 4kT/rb, 4kT/rc and 4kT/re_series."""
+    base, emitter, collector, bi, ci, ei = nodes
+    kt4 = 4 * K_BOLTZMANN * (temp_c + T_KELVIN)
+    net.source(ci, ei, 2 * Q_ELECTRON * p["ic"])
+    net.source(bi, ei, 2 * Q_ELECTRON * p["ic"] / p["beta"])
+    net.source(base, bi, kt4 / p["rb"])
+    net.source(ci, collector, kt4 / p["rc"])
+    net.source(ei, emitter, kt4 / p["re_series"])
+
+
+def device_network(f, p, temp_c):
+    """(Y, C_Y) of one bare device as a two-port, base and collector, with the emitter grounded."""
+    net = Nodal(f)
+    nodes = (0, None, 1, 2, 3, 4)
+    for node in range(5, SIZE):
+        net.add(node, None, 1.0)
+    add_device(net, nodes, p)
+    add_device_noise(net, nodes, p, temp_c)
+    return net.reduce([0, 1])
+
+
 def stage_network(f, p, cbnet, caps, z_emitter=None, temp_c=None):
     """A cascode stage on the nodal model.
 
-    p: gm, cpi, cmu, rb, tau, rc, cmux, ccs, va, ic, beta (both devices alike). cbnet: the
-    cascode-base network's two-port admittance between G and H. caps: [(node, node, farad)].
-    With z_emitter (the emitter line's impedance) the result is the two-port b, c; without it,
-    the three-port b, c, e with e shorted, as the block bench sees it. With temp_c the noise
-    correlation C_Y is returned too: 2qIc, 2qIb, 4kT/rb, 4kT/rc and the base network's and the
-    emitter line's thermal noise."""
+    p: the device parameters of add_device (both devices alike). cbnet: the cascode-base
+    network's two-port admittance between G and H. caps: [(node, node, farad)]. With z_emitter
+    (the emitter line's impedance) the result is the two-port b, c; without it, the three-port
+    b, c, e with e shorted, as the block bench sees it. With temp_c the noise correlation C_Y is
+    returned too: the devices' own, and the base network's and the emitter line's thermal noise."""
     net = Nodal(f)
     w = net.w
-    gm = p["gm"] * np.exp(-1j * w * p["tau"])
-    y_pi = p["gm"] / p["beta"] + 1j * w * p["cpi"]
-    for base, emitter, collector, bi, ci in DEVICES:
-        net.add(base, bi, 1 / p["rb"])
-        net.add(bi, emitter, y_pi)
-        net.add(bi, ci, 1j * w * p["cmu"])
-        net.add(base, ci, 1j * w * p["cmux"])
-        net.add(ci, collector, 1 / p["rc"])
-        net.add(ci, emitter, p["ic"] / p["va"])
-        net.add(ci, None, 1j * w * p["ccs"])
-        net.transconductance(ci, emitter, bi, emitter, gm)
+    for nodes in DEVICES:
+        add_device(net, nodes, p)
     net.add_block((NODE["G"], NODE["H"]), cbnet)
     for a, b, c in caps:
         net.add(NODE.get(a), NODE.get(b), 1j * w * c)
 
     if temp_c is not None:
         kt4 = 4 * K_BOLTZMANN * (temp_c + T_KELVIN)
-        for base, emitter, collector, bi, ci in DEVICES:
-            net.source(ci, emitter, 2 * Q_ELECTRON * p["ic"])
-            net.source(bi, emitter, 2 * Q_ELECTRON * p["ic"] / p["beta"])
-            net.source(base, bi, kt4 / p["rb"])
-            net.source(ci, collector, kt4 / p["rc"])
+        for nodes in DEVICES:
+            add_device_noise(net, nodes, p, temp_c)
         net.block_source((NODE["G"], NODE["H"]), kt4 / 2 * (cbnet + np.conj(np.swapaxes(cbnet, 1, 2))))
 
     if z_emitter is None:
@@ -437,10 +475,19 @@ def stage_network(f, p, cbnet, caps, z_emitter=None, temp_c=None):
     return net.reduce([NODE["B"], NODE["C"]])
 
 
+def noisy_y(f, y, cy):
+    """A noisy scikit-rf network from a two-port's Y and its short-circuit noise correlation."""
+    a = y_to_abcd(y)
+    t = np.zeros_like(a)
+    t[:, 0, 1], t[:, 1, 0], t[:, 1, 1] = a[:, 0, 1], 1, a[:, 1, 1]
+    return noisy(f, a, t @ cy @ np.conj(np.swapaxes(t, 1, 2)))
+
+
 # ---------------------------------------------------------------- fitting the stages
 
-def _unpack(x, points):
+def _unpack(x, points, re_series):
     shared = {n: math.exp(x[i]) for i, n in enumerate(SHARED_PARAMS)}
+    shared["re_series"] = re_series
     out = []
     for j, point in enumerate(points):
         p = dict(shared, ic=point["ic"], beta=point["beta"])
@@ -451,18 +498,19 @@ def _unpack(x, points):
     return out
 
 
-def fit_stage(f, points, cbnet, caps, temp_c):
+def fit_stage(f, points, cbnet, caps, temp_c, re_series=RE_SERIES_FIRST):
     """Fit one stage at one temperature to the block bench's three-ports at its currents.
 
     points: [{ic, beta, y (n, 3, 3)}]. The devices' gm, Cpi, Cmu, rb and tau are fitted at each
-    current, R_c, the outer C_mu, C_cs and the Early voltage once over all of them. Each entry
-    of Y is weighed by its own rms over the sweep. Returns (params per current, rms error)."""
+    current, R_c, the outer C_mu, C_cs and the Early voltage once over all of them, with the
+    series emitter resistance held at re_series. Each entry of Y is weighed by its own rms over
+    the sweep. Returns (params per current, rms error)."""
     vt = thermal_voltage(temp_c)
     norms = [np.sqrt(np.mean(np.abs(pt["y"]) ** 2, axis=0)) for pt in points]
 
     def residual(x):
         parts = []
-        for p, pt, norm in zip(_unpack(x, points), points, norms):
+        for p, pt, norm in zip(_unpack(x, points, re_series), points, norms):
             y, _ = stage_network(f, p, cbnet, caps)
             r = (y - pt["y"]) / norm
             parts += [r.real.ravel(), r.imag.ravel()]
@@ -471,7 +519,7 @@ def fit_stage(f, points, cbnet, caps, temp_c):
     # start: gm a little under Ic/VT, Cpi from a 0.25 ps transit time over 8 fF
     x0 = [math.log(v) for v in (20.0, 3e-15, 5e-15, 100.0)]
     for pt in points:
-        gm = pt["ic"] / (1.3 * vt)
+        gm = pt["ic"] / (1.1 * vt)
         x0 += [math.log(gm), math.log(8e-15 + 0.25e-12 * gm), math.log(4e-15), math.log(15.0), 0.1]
     names = list(SHARED_PARAMS) + list(POINT_PARAMS) * len(points)
     low = [BOUNDS[n][0] if n == "tau" else math.log(BOUNDS[n][0]) for n in names]
@@ -481,7 +529,7 @@ def fit_stage(f, points, cbnet, caps, temp_c):
     if solution.status <= 0:
         raise ModelError(f"stage fit at {temp_c:g} C did not converge ({solution.message})")
     rms = float(np.sqrt(np.mean(solution.fun ** 2)))
-    return _unpack(solution.x, points), rms
+    return _unpack(solution.x, points, re_series), rms
 
 
 # ---------------------------------------------------------------- bias and temperature laws
@@ -510,7 +558,7 @@ def laws(points, temp_c):
            "ln_ic": np.log(ic).tolist(), "temp_c": temp_c}
     for name in ("cmu", "rb", "tau", "beta"):
         law[name] = [p[name] for p in points]
-    for name in SHARED_PARAMS:
+    for name in SHARED_PARAMS + ("re_series",):
         law[name] = points[0][name]
     return law
 
@@ -522,7 +570,7 @@ def at_current(law, ic):
     p = {"ic": ic, "gm": gm, "cpi": (law["tauF"] + law["tauK"] * ic) * gm + law["cje"]}
     for name in ("cmu", "rb", "tau", "beta"):
         p[name] = lagrange(math.log(ic), law["ln_ic"], law[name])
-    for name in SHARED_PARAMS:
+    for name in SHARED_PARAMS + ("re_series",):
         p[name] = law[name]
     return p
 
@@ -533,6 +581,76 @@ def at_temperature(by_temp, temp_c):
     if len(temps) != 3:
         raise ModelError(f"values at {len(temps)} temperatures, expected 3")
     return lagrange(temp_c, temps, [by_temp[t] for t in temps])
+
+
+# ---------------------------------------------------------------- bias path
+
+FIXTURE = ROOT / "benches/lna122_fixture.spice"
+BIAS_SCALES = (0.8, 1.0, 1.2)       # reference around its PTAT value, for the law's slope
+STAGE_REFERENCES = {1: ("Bp1", "iptat1"), 3: ("Bp2", "iptat2")}
+
+
+def ptat_references(path=FIXTURE):
+    """{stage: (I at the nominal temperature in A, nominal temperature in K)} from the fixture's
+    PTAT sources, I = i0 (T + 273.15) / T_nom. Any other form of the source fails, because the
+    model would then put a wrong reference under its current law."""
+    params = {}
+    for line in statements(path):
+        if line.lower().startswith(".param"):
+            for word in line.split()[1:]:
+                if "=" in word:
+                    name, value = word.split("=", 1)
+                    params[name.lower()] = value
+    found = {}
+    for stage, (source, node) in STAGE_REFERENCES.items():
+        line = next((s for s in statements(path) if s.split()[0] == source), None)
+        if line is None:
+            raise ModelError(f"{path}: no PTAT source {source}")
+        words = line.split()
+        m = re.fullmatch(r"I\s*=\s*\{(\w+)\}\*\(temper\+273\.15\)/([\d.]+)\*.*", " ".join(words[3:]))
+        if words[2] != node or not m:
+            raise ModelError(f"{path}: {source} is not I = {{i0}}*(temper+273.15)/T_nom into {node}")
+        if m.group(1).lower() not in params:
+            raise ModelError(f"{path}: {source} names {m.group(1)}, which no .param sets")
+        found[stage] = (spice_number(params[m.group(1).lower()]), float(m.group(2)))
+    return found
+
+
+def ptat_current(reference, temp_c):
+    current, nominal_k = reference
+    return current * (temp_c + T_KELVIN) / nominal_k
+
+
+def bias_line(points):
+    """(slope, intercept) of I_C against I_ref through the block bench's points [(I_ref, I_C)]."""
+    iref, ic = np.array(points, float).T
+    slope, intercept = np.polyfit(iref, ic, 1)
+    return float(slope), float(intercept)
+
+
+def check_bias(bias, temps):
+    """The bias block's data as the model needs it; any gap or dead point fails."""
+    try:
+        references = {int(k): tuple(float(x) for x in v) for k, v in bias["references"].items()}
+        points = {int(k): {int(c): {float(t): [tuple(map(float, pt)) for pt in pts] for t, pts in by_temp.items()}
+                           for c, by_temp in by_code.items()}
+                  for k, by_code in bias["points"].items()}
+    except (KeyError, TypeError, ValueError, AttributeError) as exc:
+        raise ModelError(f"bias block data incomplete or garbled ({exc!r})") from exc
+    if sorted(references) != [1, 3] or sorted(points) != [1, 3]:
+        raise ModelError("bias block data needs both stages")
+    for k in (1, 3):
+        if len(references[k]) != 2 or not all(math.isfinite(x) and x > 0 for x in references[k]):
+            raise ModelError(f"stage {k}: PTAT reference {references[k]} is not a current and a temperature")
+        if sorted(points[k]) != list(range(8)):
+            raise ModelError(f"stage {k}: bias points at codes {sorted(points[k])}, expected 0 to 7")
+        for code, by_temp in points[k].items():
+            if sorted(by_temp) != sorted(temps):
+                raise ModelError(f"stage {k}, code {code}: bias points at {sorted(by_temp)} C")
+            for t, pts in by_temp.items():
+                if len(pts) < 2 or not all(math.isfinite(a) and math.isfinite(b) and a > 0 and b > 0 for a, b in pts):
+                    raise ModelError(f"stage {k}, code {code}, {t:g} C: bias points {pts} are not live")
+    return references, points
 
 
 # ---------------------------------------------------------------- the corner's model
@@ -550,11 +668,19 @@ class CornerModel:
             self.blocks = {t: {name: _complex(v) for name, v in blocks.items()}
                            for t, blocks in zip(self.temps, data["blocks"])}
             self.caps = {int(k): [tuple(c) for c in v] for k, v in data["caps"].items()}
+            for k, by_temp in data["points"].items():
+                for t, pts in zip(self.temps, by_temp):
+                    for pt in pts:
+                        bad = [n for n, v in pt.items() if not math.isfinite(float(v))]
+                        if bad:
+                            raise ModelError(f"stage {k} at {t:g} C: fitted {', '.join(bad)} not finite")
             self.laws = {int(k): {t: laws(pts, t) for t, pts in zip(self.temps, v)}
                          for k, v in data["points"].items()}
-            self.currents = data.get("currents", {})
         except (KeyError, TypeError, ValueError) as exc:
             raise ModelError(f"fit data incomplete or garbled ({exc!r})") from exc
+        if "bias" not in data:
+            raise ModelError("fit data hold no bias block, so the model has no stage currents")
+        self.references, self.bias_points = check_bias(data["bias"], self.temps)
         if len(self.temps) != 3 or sorted(self.laws) != [1, 3]:
             raise ModelError("fit data needs both stages at three temperatures")
         for t, blocks in self.blocks.items():
@@ -603,10 +729,7 @@ class CornerModel:
             a = line(emitter_line)
             y, cy = stage_network(f, p, self.block("cbnet", temp_c)[pick], self.caps[k],
                                   z_emitter=a[:, 0, 1] / a[:, 1, 1], temp_c=temp_c)
-            a = y_to_abcd(y)
-            t = np.zeros_like(a)
-            t[:, 0, 1], t[:, 1, 0], t[:, 1, 1] = a[:, 0, 1], 1, a[:, 1, 1]
-            return noisy(f, a, t @ cy @ np.conj(np.swapaxes(t, 1, 2)))
+            return noisy_y(f, y, cy)
 
         # shunt blocks are their admittance with the far port grounded
         y_short = {name: block(name)[:, 0, 0] for name in ("XCf1", "XCl1", "XCf3", "XCl2", "XRc1", "XRc2")}
@@ -641,13 +764,29 @@ class CornerModel:
     def s21_db(self, temp_c, ic1, ic3):
         return float(self.lna(temp_c, ic1, ic3)[0][0])
 
-    def stage_currents(self, code, temp_c):
-        """(ic1, ic3) of the DC sweep at a code and fit temperature (2.5 V)."""
+    def bias_law(self, stage, code, temp_c):
+        """(slope, intercept) of the stage's collector current against its reference current."""
         try:
-            entry = self.currents[str(int(code))][str(float(temp_c))]
+            return bias_line(self.bias_points[stage][int(code)][float(temp_c)])
         except KeyError as exc:
-            raise ModelError(f"{self.corner}: no stage currents at code {code}, {temp_c:g} C") from exc
-        return float(entry[0]), float(entry[1])
+            raise ModelError(f"{self.corner}: no bias law of stage {stage} at code {code}, {temp_c:g} C") from exc
+
+    def stage_current(self, stage, code, temp_c):
+        """I_C of a stage from its own current law at the fixture's PTAT reference; between the fit
+        temperatures on the parabola through them."""
+        by_temp = {}
+        for t in self.temps:
+            slope, intercept = self.bias_law(stage, code, t)
+            by_temp[t] = slope * ptat_current(self.references[stage], t) + intercept
+        return float(at_temperature(by_temp, temp_c))
+
+    def stage_currents(self, code, temp_c):
+        """(ic1, ic3) at a code and temperature from the current laws."""
+        return self.stage_current(1, code, temp_c), self.stage_current(3, code, temp_c)
+
+    def mirror_ratio(self, stage, code=0, temp_c=27.0):
+        """CE current over the PTAT reference current."""
+        return self.stage_current(stage, code, temp_c) / ptat_current(self.references[stage], temp_c)
 
 
 def load_fits(path):
@@ -674,12 +813,13 @@ def complex_json(y):
 
 # ---------------------------------------------------------------- from block data
 
-def build(corner, circuit, f, stage_data, block_data, caps, currents=None, keep=(F122,)):
+def build(corner, circuit, f, stage_data, block_data, caps, bias, keep=(F122,)):
     """Fit the stages and assemble the corner's JSON-ready data.
 
     stage_data: {temp: [{ic1, ib1, ic3, ib3, y (n, 6, 6) on ports b1 c2 e1 b3 c4 e3}]} at the
     three reference currents. block_data: {temp: {name: y (n, 2, 2)}} on the same sweep.
-    keep: the frequencies whose block data the result holds. Returns (data, fit rms by stage)."""
+    bias: the bias block's references and points, as CornerModel reads them. keep: the
+    frequencies whose block data the result holds. Returns (data, fit rms by stage)."""
     f = np.asarray(f, float)
     temps = sorted(stage_data)
     if len(temps) != 3 or sorted(block_data) != temps:
@@ -694,8 +834,10 @@ def build(corner, circuit, f, stage_data, block_data, caps, currents=None, keep=
                 if not (ic > 0 and ib > 0):
                     raise ModelError(f"stage {k} at {t:g} C: Ic = {ic}, Ib = {ib} is not a live stage")
                 pts.append({"ic": ic, "beta": ic / ib, "y": run["y"][:, ports][:, :, ports]})
-            fitted, rms = fit_stage(f, pts, cbnet, caps[k], t)
-            points[k].append([{n: float(p[n]) for n in POINT_PARAMS + SHARED_PARAMS + ("ic", "beta")}
+            fitted, _ = fit_stage(f, pts, cbnet, caps[k], t)
+            re_law = laws(fitted, t)["re"]
+            fitted, rms = fit_stage(f, pts, cbnet, caps[k], t, max(re_law, RE_SERIES_FIRST))
+            points[k].append([{n: float(p[n]) for n in POINT_PARAMS + SHARED_PARAMS + ("re_series", "ic", "beta")}
                               for p in fitted])
             quality[(k, t)] = rms
     keep_index = [int(np.argmin(np.abs(f - x))) for x in keep]
@@ -709,6 +851,6 @@ def build(corner, circuit, f, stage_data, block_data, caps, currents=None, keep=
         "blocks": [{n: complex_json(y[keep_index]) for n, y in block_data[t].items()} for t in temps],
         "caps": {str(k): [list(c) for c in v] for k, v in caps.items()},
         "points": {str(k): v for k, v in points.items()},
-        "currents": currents or {},
+        "bias": bias,
     }
     return data, quality
