@@ -112,14 +112,14 @@ so in the last column and stands in ``signoff/pending``.
      - One fixed table of seven thresholds on the one gain measured at 27 C.
      - ``model/trim_table.toml``, applied by the trim and mixer benches at every corner and
        sample; ``tests/test_trim.py`` (both orders, out of span, garbled tables, the Python pick
-       against the ngspice lines). ``make trim-table`` regenerates it from the model's fits of all
-       three corners together, within 0.15 dB of the committed thresholds
-       (``tests/test_model.py``).
+       against the ngspice lines). ``make trim-table`` generates it from the model's fits of all
+       three corners together, and ``tests/test_model.py`` regenerates it from the committed fits
+       within 1 mdB.
    * - R17
      - A model row with only a maximum passes a model that reads 4 dB low.
      - medium
      - gain_error_db is the absolute difference.
-     - ``model`` row: the model bench prints the absolute difference, at most 0.16 dB (slow, 85 C).
+     - ``model`` row: the model bench prints the absolute difference, at most 0.23 dB (slow, 85 C).
        ``tests/test_model.py`` gives a model 4 dB low and one 4 dB high the same 4 dB, over the
        row's 1 dB.
    * - R18
@@ -229,3 +229,64 @@ a failing case in Icarus, OpenSTA or ngspice, and each is fixed.
        hold.
      - ``flow`` bench (hold slack on sdo 5.27 ns at fast); ``logic`` bench checks read-back bit by
        bit.
+
+3. Model
+--------
+
+The model, its bench and the trim procedure it carries were reviewed once they ran, from the
+specification, the plan and the sources alone. Each finding below was shown with a failing case, and
+each is fixed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - M1
+     - The committed trim table came from the window sweeps, not from the model that make trim-table
+       now runs. The model's table moved threshold 5 from 16.548 to 16.423 dB, which moved the tt
+       die from code 4 to code 5, and the test allowed a change of one code at any gain.
+     - high
+     - The model's table, generated from the committed fits of all three corners, is the one table.
+     - ``tests/test_model.py`` regenerates it from the committed fits and holds G_t and every
+       threshold to 1 mdB; the trim, mixer and spread rows apply it.
+   * - M2
+     - The model took its stage currents from the transistor LNA's own operating point, so with the
+       mirror diode doubled the model row still read 0.002 to 0.028 dB.
+     - medium
+     - A bias law of each stage against its reference, fitted per corner to a DC block of the
+       mirrors at every code and temperature; the bench prints the law's mirror ratios and its
+       error against the operating point.
+     - ``mirror_ratio1`` and ``mirror_ratio2`` rows (3.6 to 4.6); planted fault
+       ``mirror_diode_doubled`` fails ``mirror_ratio1`` at 2.06.
+   * - M3
+     - Halving the collector shot noise passed every model test, and the fit test made its data
+       with the function it checked.
+     - medium
+     - Closed forms of one bare device: Y11, Y21 and the noise factor from 4kT(rb + re), 2qIb and
+       2qIc.
+     - ``tests/test_model.py``: each of a halved shot noise, doubled rb or re noise, noise on the
+       wrong node and a sign slip in gm fails a test (run once by hand on edited copies).
+   * - M4
+     - The model's noise figure read 0.1 to 0.6 dB high, and the records gave a cause of the wrong
+       sign.
+     - low
+     - Each device has an internal emitter node with re and its 4kT·re noise, re held at a first
+       fit's value.
+     - Model bench: NF error -0.37 to +0.13 dB; doc/model-records.md records it.
+   * - M5
+     - make model-spread's spread after trim hinged on a 3 mdB model error at the first threshold:
+       1.17 dB at 85 C at code 0, 2.11 dB at code 1.
+     - low
+     - A die within the model bench's worst gain error of a threshold is taken at both codes, and
+       the worse spread is reported.
+     - ``make model-spread``; two synthetic cases in ``tests/test_model_records.py``.
+   * - M6
+     - With a NaN in the fits, make model-spread exited with one line and left no record.
+     - low
+     - Both record targets write FAILED and the cause into their record and exit non-zero.
+     - ``tests/test_model_records.py`` (NaN, missing fits, a failed corner run, garbled data).
