@@ -43,9 +43,18 @@ def run_corner(corner):
     return figures, net, (f, rfx.nf_db(vn2))
 
 
+def table_revision():
+    """The last commit of the trim table."""
+    done = subprocess.run(["git", "log", "-1", "--format=%h", "--", "model/trim_table.toml"],
+                          cwd=ROOT, capture_output=True, text=True)
+    if done.returncode != 0 or not done.stdout.strip():
+        raise SystemExit("plots: cannot read the trim table's revision from git")
+    return done.stdout.strip()
+
+
 def table(results, circuit):
     lines = [f"S21 at 122 GHz before trim (reset code {trim.RESET_CODE}) and after trim, "
-             f"extracted core, circuit {circuit} (make plots)", "",
+             f"extracted core, circuit {circuit}, trim table {table_revision()} (make plots)", "",
              "| corner | supply | code | " + " | ".join(
                  f"{t} C before | {t} C after" for _, t in TEMPS) + " |",
              "|---|---|---|" + "---|---|" * len(TEMPS)]
