@@ -246,10 +246,10 @@ Every row of signoff/pending is printed below: a locked row not met yet (lna122:
 
 | item | figure and reason |
 |---|---|
-| lna122:spec:trim_clamped | unmet, 1 for 3 of 30 samples (tt samples 6 and 10, fast sample 5), 0 for the three dies without mismatch (signoff run signoff/lna122.toml, extracted core): the kit draws a 10 % area error for every npn13G2, which spreads the step from the reset code to the chosen code by 0.16 to 0.51 dB (one sd), so a sample within that of a threshold takes the code next to the one nearest G_t; no clamp in 30 samples needs about 0.01 dB (design note, section 5.2); four attempts in doc/attempts (spread-1 to spread-4) |
+| lna122:spec:trim_clamped | unmet, 1 for 4 of 30 samples (tt samples 4 and 10, slow sample 10, fast sample 5), 0 for the three dies without mismatch (signoff run signoff/lna122.toml at 6efb643, extracted core, the model's table); best 3 of 30 with the window sweeps' table (c899486). The kit draws a 10 % area error for every npn13G2, which spreads the step from the reset code to the chosen code by 0.16 to 0.51 dB (one sd), so a sample within that of a threshold takes the code next to the one nearest G_t; no clamp in 30 samples needs about 0.01 dB (design note, section 5.2); five attempts in doc/attempts (spread-1 to spread-5) |
 | lna122:spec:peak_ghz | unmet, 116.7 GHz at slow, code 0, against 118 to 130 GHz; the six cases span 116.7 to 129.7 GHz (signoff run, extracted core, 27 C, codes 0 and 7). The peak of fast at code 7 lies 13 GHz above slow's at code 0, shorter lines move every peak together and lower-Q loads keep a 12.8 GHz span at 2.5 dB less gain (doc/attempts/peak-1 to peak-3), so the 12 GHz window is out of reach while stage 2 is trimmed to an eighth of its current |
 | lna122:spec:slope | unmet, -0.213 dB/GHz at slow, code 0, 27 C against at least -0.15 (signoff run, extracted core): the slow die's peak sits at 116.7 GHz, as lna122:spec:peak_ghz; lower-Q loads give -0.101 but cut the slow die at 85 C to 8.8 dB (doc/attempts/peak-3) |
-| lna122:goals:gain_spread_cold_db | unmet, 3.62 dB against 2 dB (signoff run, extracted core), the best of four attempts (doc/attempts); the design note's section 5.3 shows it out of reach with three bits and the kit's HBT mismatch: the slow die gains 2.6 dB more than the fast die from 27 to -40 C, and fast samples above the window stay at code 7 |
-| lna122:goals:gain_spread_hot_db | unmet, 2.59 dB against 2 dB (signoff run, extracted core), the best of four attempts (doc/attempts); quantisation alone spreads dies by up to a step of 1.4 to 1.7 dB |
+| lna122:goals:gain_spread_cold_db | unmet, 3.62 dB against 2 dB (signoff run at 6efb643, extracted core), also the best of five attempts (doc/attempts); the design note's section 5.3 shows it out of reach with three bits and the kit's HBT mismatch: the slow die gains 2.6 dB more than the fast die from 27 to -40 C, and fast samples above the window stay at code 7 |
+| lna122:goals:gain_spread_hot_db | unmet, 2.74 dB against 2 dB (signoff run at 6efb643, extracted core, the model's table); best 2.59 dB with the window sweeps' table (c899486), five attempts in doc/attempts; quantisation alone spreads dies by up to a step of 1.4 to 1.7 dB |
 | layout-matching | not built: each mirror diode sits beside its CE in the same row and orientation, 1 um away, but their neighbours differ (the CE has its port wires on one side, the diode its R_m on the other) and no dummy npn evens them; a dummy beside the CE needs its base and emitter wires moved to higher metal, which moves every RF figure and the model's fits, and the kit's mismatch draws do not depend on layout, so no run here can show the effect |
 | datasheet | doc/datasheet.md is written; its model, register and flow figures come with those parts |
