@@ -5,7 +5,10 @@ of an imaging-radar sensor chip. It ports the two-stage single-ended HBT cascode
 122 GHz LNA paper (section II, LNA1 with capacitive output coupling) to a 2.5 V supply. Each common
 emitter is biased by its own current mirror through a feed line that is AC-shorted at its far end,
 so the base sees a high impedance at 122 GHz. A PTAT reference feeds each mirror, and a 3-bit
-binary-weighted current DAC on the mirror diodes trims the gain.
+binary-weighted current DAC on the mirror diodes trims the gain. The code is held by a small serial
+register (lna122_trim, rtl/lna122_trim.sv), and a Python model fitted to block simulations of the
+drawn core (model/lna122_model.py) predicts gain and noise figure against bias current and
+temperature and generates the trim table.
 
 ## 1. Block diagram
 
@@ -30,7 +33,7 @@ cascode-base network sit outside it.
 
 ## 2. Results
 
-The figures below come from `signoff run signoff/lna122.toml` on 2026-12-22 at commit c899486,
+The figures below come from `signoff run signoff/lna122.toml` on 2026-12-22 at commit 6efb643,
 with the drawn core extracted (capacitance only) in every RF bench. Worst values are taken
 over the tt, slow and fast corners and over -40, 27 and 85 C, at the code that the trim table picks
 from one gain measured at 27 C, 2.5 V and code 3.
@@ -38,24 +41,23 @@ from one gain measured at 27 C, 2.5 V and code 3.
 | figure | limit | worst | where | source |
 |---|---|---|---|---|
 | S21 at 122 GHz after trim | at least 10 dB | 10.93 dB | slow, 85 C, code 1 | extracted |
-| S21 at 122 GHz after trim, typical corner | at least 10 dB | 13.40 dB | tt, 27 C, code 5 (trim bench, commit 6be9902) | extracted |
+| S21 at 122 GHz after trim, typical corner | at least 10 dB | 13.40 dB | tt, 27 C, code 5 | extracted |
 | noise figure at 122 GHz | at most 10 dB | 9.65 dB | slow, 85 C | extracted |
 | S11 over 122 to 123 GHz | at most -8 dB | -9.31 dB | fast, -40 C, code 7 | extracted |
-| stability factor mu, 1 to 300 GHz, every code | above 1 | 1.040 | fast, -40 C, 1 GHz | extracted |
+| stability factor mu, 1 to 300 GHz, every code | above 1 | 1.040 | fast, -40 C, code 0 | extracted |
 | power at the typical corner, every code | at most 45 mW | 41.72 mW | code 0 | extracted |
+| model gain against the transistors | within 1 dB | 0.23 dB | slow, 85 C, code 1 | model and extracted |
 | gain spread at -40 C after trim | at most 2 dB | 3.62 dB | | extracted |
-| gain spread at 85 C after trim | at most 2 dB | 2.59 dB | | extracted |
+| gain spread at 85 C after trim | at most 2 dB | 2.74 dB | | extracted |
 | voltage gain into the mixer input after trim | none | 12.3 to 18.9 dB | | extracted |
-| model gain against the transistors | within 1 dB | 0.16 dB | slow, 85 C, code 1 | model and extracted |
-
-The model's row was run alone, with `signoff sim signoff/lna122.toml model` at each corner at
-commit 2573e93 (doc/model-records.md).
+| trim register: testbench mismatches, unknown outputs after reset | 0, 0 | 0 in 76635 checks, 0 | | RTL in Icarus |
+| trim register: flow violations, setup and hold slack at slow and fast, 5 % derate | 0, at least 0 ns | 0, 4.22 ns, 0.19 ns | | routed netlist |
 
 Before trim, S21 at 27 C and code 0 is 14.79, 20.54 and 25.29 dB at slow, tt and fast
-(`make window`, extracted). The gain-spread goals are unmet after four recorded attempts
+(`make window`, extracted). The gain-spread goals are unmet after five recorded attempts
 (doc/attempts), and the noise figure's stretch goal of 8 dB and the S11 stretch goal of -12 dB are
 missed at slow, 85 C and fast, -40 C. Every unmet figure and unbuilt part is listed in
-`signoff/pending`, which CI prints.
+`signoff/pending`, which CI prints. doc/datasheet.md gives the full results.
 
 ## 3. Use
 

@@ -65,36 +65,38 @@ also run at -40, 27 and 85 C at each corner.
 ## 4. Electrical characteristics
 
 The figures below are the worst over the sign-off corners and -40, 27 and 85 C, at the code that
-the trim table picks, from `signoff run signoff/lna122.toml` at commit c899486 unless another run is
-named. The source column says whether a figure comes from the extracted core, the schematic or the
-model.
+the trim table picks, from `signoff run signoff/lna122.toml` at commit 6efb643. The source column
+says whether a figure comes from the extracted core, the schematic or the model.
 
 | parameter | condition | limit | worst | at | source |
 |---|---|---|---|---|---|
 | S21 after trim | 122 GHz, 50 ohm | at least 10 dB | 10.93 dB | slow, 85 C, code 1 | extracted |
-| S21 after trim, typical | tt, 27 C | at least 10 dB | 13.40 dB | tt, 27 C, code 5 (trim bench, commit 6be9902) | extracted |
-| noise figure | 122 GHz, source at 290 K | at most 10 dB | 9.65 dB | slow, 85 C | extracted |
+| S21 after trim, typical | tt, 27 C | at least 10 dB | 13.40 dB | tt, 27 C, code 5 | extracted |
+| noise figure | 122 GHz, source at 290 K | at most 10 dB | 9.65 dB | slow, 85 C, code 1 | extracted |
 | S11 | 122 to 123 GHz | at most -8 dB | -9.31 dB | fast, -40 C, code 7 | extracted |
-| stability factor mu | 1 to 300 GHz, every code | above 1 | 1.040 | fast, -40 C, 1 GHz | extracted |
+| stability factor mu | 1 to 300 GHz, every code | above 1 | 1.040 | fast, -40 C, code 0 | extracted |
 | power | tt, every code | at most 45 mW | 41.72 mW | code 0 | extracted |
+| model S21 against the transistors | 122 GHz, trimmed code | within 1 dB | 0.23 dB | slow, 85 C | model and extracted |
 | gain spread after trim | -40 C, process, supply, ten samples | at most 2 dB | 3.62 dB | | extracted |
-| gain spread after trim | 85 C, process, supply, ten samples | at most 2 dB | 2.59 dB | | extracted |
+| gain spread after trim | 85 C, process, supply, ten samples | at most 2 dB | 2.74 dB | | extracted |
 | voltage gain into the mixer input | 100 ohm and 30 fF, after trim | none | 12.3 to 18.9 dB | | extracted |
 | S21 of the slowest die | slow, 85 C, 2.375 V, code 0, ten samples | at least 10.5 dB | 11.37 dB | | extracted |
 
-The stretch rows (noise figure at most 8 dB, S11 at most -12 dB) are missed at slow, 85 C and at
+The spread after trim is the schematic's row in the specification and is judged here on the
+extracted core, which is stricter. The stretch rows (noise figure at most 8 dB, S11 at most -12 dB) are missed at slow, 85 C and at
 fast, -40 C.
 
 ## 5. Gain before and after trim
 
 The table below gives S21 at 122 GHz at the reset code (before trim) and at the code that the
 table picks (after trim), at each corner's supply, from `make plots` on the extracted core of
-circuit 2de4668. The code is picked at 27 C and 2.5 V and then held at every temperature.
+circuit 2de4668 with the trim table of commit 6be9902. The code is picked at 27 C and 2.5 V
+and then held at every temperature.
 
 | corner | supply | code | -40 C before | -40 C after | 27 C before | 27 C after | 85 C before | 85 C after |
 |---|---|---|---|---|---|---|---|---|
 | slow | 2.375 V | 1 | 13.40 dB | 16.32 dB | 10.92 dB | 13.57 dB | 8.53 dB | 10.93 dB |
-| tt | 2.5 V | 4 | 18.34 dB | 16.72 dB | 16.47 dB | 14.94 dB | 14.54 dB | 13.10 dB |
+| tt | 2.5 V | 5 | 18.34 dB | 15.11 dB | 16.47 dB | 13.40 dB | 14.54 dB | 11.64 dB |
 | fast | 2.625 V | 7 | 21.75 dB | 14.90 dB | 20.66 dB | 13.91 dB | 19.42 dB | 12.84 dB |
 
 The curves below come from the same run, at 27 C and the trimmed code.
