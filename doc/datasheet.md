@@ -254,4 +254,3 @@ Every row of signoff/pending is printed below: a locked row not met yet (lna122:
 | lna122:goals:gain_spread_cold_db | unmet, 3.62 dB against 2 dB (signoff run at 6efb643, extracted core), also the best of five attempts (doc/attempts); the design note's section 5.3 shows it out of reach with three bits and the kit's HBT mismatch: the slow die gains 2.6 dB more than the fast die from 27 to -40 C, and fast samples above the window stay at code 7 |
 | lna122:goals:gain_spread_hot_db | unmet, 2.74 dB against 2 dB (signoff run at 6efb643, extracted core, the model's table); best 2.59 dB with the window sweeps' table (c899486), five attempts in doc/attempts; quantisation alone spreads dies by up to a step of 1.4 to 1.7 dB |
 | layout-matching | not built: each mirror diode sits beside its CE in the same row and orientation, 1 um away, but their neighbours differ (the CE has its port wires on one side, the diode its R_m on the other) and no dummy npn evens them; a dummy beside the CE needs its base and emitter wires moved to higher metal, which moves every RF figure and the model's fits, and the kit's mismatch draws do not depend on layout, so no run here can show the effect |
-| datasheet | doc/datasheet.md is written; its model, register and flow figures come with those parts |
