@@ -5,6 +5,7 @@
 test on a register whose reset leaves its outputs unknown."""
 
 import shutil
+import subprocess
 
 import pytest
 
@@ -70,9 +71,19 @@ def test_register_that_does_not_compile_fails(icarus, tmp_path):
         logic.run("logic", tmp_path / "out", register=broken)
 
 
+def patched_register(patch, folder):
+    """A copy of the register with a planted bug applied; the patch must apply cleanly."""
+    copy = folder / "rtl" / logic.REGISTER.name
+    copy.parent.mkdir(parents=True)
+    copy.write_text(logic.REGISTER.read_text())
+    subprocess.run(["git", "apply", str(patch)], cwd=folder, check=True)
+    return copy
+
+
 def test_reset_test_counts_an_unreset_shadow(icarus, tmp_path):
     # The shadow of this register has no reset, so sdo turns unknown at the first falling sclk
     # edge after reset. trim stays known, because no frame of three bits arrives.
-    counts = logic.run("reset", tmp_path, register=CASES / "trim_shadow_unreset.sv")
+    register = patched_register(CASES / "trim_shadow_unreset.patch", tmp_path / "copy")
+    counts = logic.run("reset", tmp_path, register=register)
     assert counts["unknown_outputs"] == 1
     assert counts["reset_checks"] == 10
