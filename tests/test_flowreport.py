@@ -85,39 +85,70 @@ def test_cut_final_report_fails():
 #---------------------------------------------------------------
 # KLayout DRC of the filled layout
 #---------------------------------------------------------------
-def test_unfilled_block_breaks_each_density_rule_once():
-    markers = flowreport.drc_markers(CASES / "flow_drc_unfilled.lyrdb", CASES / "flow_drc_unfilled.log")
+def report_database(drc_log, path):
+    """A report database in KLayout's layout, one category for each rule the deck's log lists
+    and one item for each marker it counts, written to `path` for the reader."""
+    rules = []
+    for line in drc_log.read_text().splitlines():
+        name, _, count = line.partition(": ")
+        if count.isdigit() and not name.startswith(("Number of", "Runtime")):
+            rules.append((name, int(count)))
+    categories = "".join(f"  <category>\n   <name>{name}</name>\n   <description/>\n"
+                         f"   <categories>\n   </categories>\n  </category>\n" for name, _ in rules)
+    items = "".join(f"  <item>\n   <tags/>\n   <category>'{name}'</category>\n"
+                    f"   <cell>lna122_trim</cell>\n   <multiplicity>1</multiplicity>\n  </item>\n"
+                    for name, count in rules for _ in range(count))
+    path.write_text('<?xml version="1.0" encoding="utf-8"?>\n<report-database>\n'
+                    f" <categories>\n{categories} </categories>\n"
+                    " <cells>\n  <cell>\n   <name>lna122_trim</name>\n  </cell>\n </cells>\n"
+                    f" <items>\n{items} </items>\n</report-database>\n")
+    return path
+
+
+@pytest.fixture
+def unfilled(tmp_path):
+    return report_database(CASES / "flow_drc_unfilled.log", tmp_path / "unfilled.lyrdb")
+
+
+@pytest.fixture
+def clean(tmp_path):
+    return report_database(CASES / "flow_drc_clean.log", tmp_path / "clean.lyrdb")
+
+
+def test_unfilled_block_breaks_each_density_rule_once(unfilled):
+    markers = flowreport.drc_markers(unfilled, CASES / "flow_drc_unfilled.log")
     assert sum(markers.values()) == 15
     assert {rule for rule, count in markers.items() if count} == set(flowreport.DENSITY_RULES)
     assert all(markers[rule] == 1 for rule in flowreport.DENSITY_RULES)
 
 
-def test_filled_block_is_clean():
-    markers = flowreport.drc_markers(CASES / "flow_drc_clean.lyrdb", CASES / "flow_drc_clean.log")
+def test_filled_block_is_clean(clean):
+    markers = flowreport.drc_markers(clean, CASES / "flow_drc_clean.log")
     assert len(markers) == 77 and sum(markers.values()) == 0
 
 
-def test_drc_report_against_other_log_fails():
+def test_drc_report_against_other_log_fails(clean):
     with pytest.raises(FlowReportError, match="0 markers against 15"):
-        flowreport.drc_markers(CASES / "flow_drc_clean.lyrdb", CASES / "flow_drc_unfilled.log")
+        flowreport.drc_markers(clean, CASES / "flow_drc_unfilled.log")
 
 
-def test_cut_drc_report_fails(tmp_path):
+def test_cut_drc_report_fails(tmp_path, unfilled):
     cut = tmp_path / "6_drc.lyrdb"
-    cut.write_text((CASES / "flow_drc_unfilled.lyrdb").read_text()[:9000])
+    text = unfilled.read_text()
+    cut.write_text(text[:len(text) // 2])
     with pytest.raises(FlowReportError, match="cut short"):
         flowreport.drc_markers(cut, CASES / "flow_drc_unfilled.log")
 
 
-def test_item_of_unknown_rule_fails(tmp_path):
+def test_item_of_unknown_rule_fails(tmp_path, unfilled):
     garbled = tmp_path / "6_drc.lyrdb"
-    garbled.write_text((CASES / "flow_drc_unfilled.lyrdb").read_text().replace("'M3.j/k'", "'M3.jk'"))
+    garbled.write_text(unfilled.read_text().replace("'M3.j/k'", "'M3.jk'"))
     with pytest.raises(FlowReportError, match=r"item 6 names no rule of the deck \('M3.jk'\)"):
         flowreport.drc_markers(garbled, CASES / "flow_drc_unfilled.log")
 
 
-def test_deck_without_density_rules_fails(tmp_path):
-    text = (CASES / "flow_drc_clean.lyrdb").read_text()
+def test_deck_without_density_rules_fails(tmp_path, clean):
+    text = clean.read_text()
     start = text.index("  <category>\n   <name>TM2.c/d</name>")
     end = text.index("  </category>\n", start) + len("  </category>\n")
     report = tmp_path / "6_drc.lyrdb"
@@ -126,11 +157,11 @@ def test_deck_without_density_rules_fails(tmp_path):
         flowreport.drc_markers(report, CASES / "flow_drc_clean.log")
 
 
-def test_cut_drc_log_fails(tmp_path):
+def test_cut_drc_log_fails(tmp_path, clean):
     log = tmp_path / "6_drc.log"
     log.write_text("".join((CASES / "flow_drc_clean.log").read_text().splitlines(True)[:20]))
     with pytest.raises(FlowReportError, match="no total"):
-        flowreport.drc_markers(CASES / "flow_drc_clean.lyrdb", log)
+        flowreport.drc_markers(clean, log)
 
 
 def test_missing_drc_report_fails(tmp_path):
