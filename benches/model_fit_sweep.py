@@ -10,6 +10,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
+from benches import window_sweep  # noqa: E402
 from model import lna122_model as lm  # noqa: E402
 
 OUT = ROOT / "build/model_fits"
@@ -36,16 +37,9 @@ def signoff_sim(corner):
 
 def revision():
     """The last commit that touched what the fits depend on, and whether the tree differs from it."""
-    paths = ["cells", "layout", "benches/lna122_fixture.spice", "benches/model_blocks.py",
-             "benches/model_fit.py", "model/lna122_model.py"]
-    try:
-        commit = subprocess.run(["git", "log", "-1", "--format=%h", "--", *paths], cwd=ROOT,
-                                capture_output=True, text=True, check=True).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain", "--", *paths], cwd=ROOT,
-                               capture_output=True, text=True, check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError) as exc:
-        raise SystemExit(f"model-fits: cannot read the revision from git ({exc})") from exc
-    return commit + (" with uncommitted changes" if dirty else "")
+    return window_sweep.revision(["cells", "layout", "benches/lna122_fixture.spice",
+                                  "benches/model_blocks.py", "benches/model_fit.py",
+                                  "model/lna122_model.py"], "model-fits")
 
 
 def record(lines):

@@ -11,7 +11,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from benches.window_sweep import cells_revision  # noqa: E402
+from benches.window_sweep import cells_revision, revision  # noqa: E402
 from model import rfx, spicerun, trim  # noqa: E402
 
 OUT = ROOT / "build/plots"
@@ -43,18 +43,9 @@ def run_corner(corner):
     return figures, net, (f, rfx.nf_db(vn2))
 
 
-def table_revision():
-    """The last commit of the trim table."""
-    done = subprocess.run(["git", "log", "-1", "--format=%h", "--", "model/trim_table.toml"],
-                          cwd=ROOT, capture_output=True, text=True)
-    if done.returncode != 0 or not done.stdout.strip():
-        raise SystemExit("plots: cannot read the trim table's revision from git")
-    return done.stdout.strip()
-
-
 def table(results, circuit):
     lines = [f"S21 at 122 GHz before trim (reset code {trim.RESET_CODE}) and after trim, "
-             f"extracted core, circuit {circuit}, trim table {table_revision()} (make plots)", "",
+             f"extracted core, circuit {circuit}, trim table {revision(['model/trim_table.toml'], 'plots')} (make plots)", "",
              "| corner | supply | code | " + " | ".join(
                  f"{t} C before | {t} C after" for _, t in TEMPS) + " |",
              "|---|---|---|" + "---|---|" * len(TEMPS)]
@@ -108,7 +99,7 @@ def draw(results, circuit):
 
 def main():
     OUT.mkdir(parents=True, exist_ok=True)
-    circuit = cells_revision()
+    circuit = cells_revision("plots")
     results = {corner: run_corner(corner) for corner in CORNERS}
     text = table(results, circuit)
     (OUT / "curves.md").write_text(text + "\n")

@@ -58,17 +58,23 @@ def run_folders(out, corner, samples):
     return folders
 
 
-def cells_revision():
-    """The last commit that touched the circuit, and whether the tree differs from it."""
-    paths = ["cells", "benches/lna122_fixture.spice"]
+def revision(paths, who="window"):
+    """The last commit that touched `paths`, and whether the tree differs from it."""
     try:
         commit = subprocess.run(["git", "log", "-1", "--format=%h", "--", *paths], cwd=ROOT,
                                 capture_output=True, text=True, check=True).stdout.strip()
         dirty = subprocess.run(["git", "status", "--porcelain", "--", *paths], cwd=ROOT,
                                capture_output=True, text=True, check=True).stdout.strip()
     except (OSError, subprocess.CalledProcessError) as exc:
-        raise SystemExit(f"window: cannot read the circuit's revision from git ({exc})") from exc
+        raise SystemExit(f"{who}: cannot read the revision of {' '.join(paths)} from git ({exc})") from exc
+    if not commit:
+        raise SystemExit(f"{who}: git holds no commit of {' '.join(paths)}")
     return commit + (" with uncommitted changes" if dirty else "")
+
+
+def cells_revision(who="window"):
+    """The last commit that touched the circuit."""
+    return revision(["cells", "benches/lna122_fixture.spice"], who)
 
 
 def summary(result):
