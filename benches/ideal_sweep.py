@@ -5,16 +5,15 @@
 ten samples of the rows' own seeds) through the ideal bench and through the trim bench, and the
 spread of S21 at each temperature extreme for both."""
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
+from benches.window_sweep import run_signoff_sim  # noqa: E402
 from model import spicerun  # noqa: E402
 
 OUT = ROOT / "build/ideal"
-CONFIG = "signoff/lna122.toml"
 CORNERS = ("tt", "slow", "fast")
 TEMPS = (-40.0, 85.0)
 VDDS = (2.375, 2.625)
@@ -29,18 +28,13 @@ NETLISTS = set()
 
 def signoff_sim(bench, corner):
     out = OUT / f"{bench}_{corner}"
-    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "-j", str(CORES),
-               "--samples", str(SAMPLES), "--out", str(out.relative_to(ROOT)),
-               "--at", "temp=" + ",".join(f"{t:g}" for t in TEMPS),
-               "--at", "vdd=" + ",".join(f"{v:g}" for v in VDDS)]
-    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    (OUT / f"{bench}_{corner}.log").write_text(done.stdout + done.stderr)
+    arguments = [bench, "--corner", corner, "-j", str(CORES), "--samples", str(SAMPLES),
+                 "--at", "temp=" + ",".join(f"{t:g}" for t in TEMPS),
+                 "--at", "vdd=" + ",".join(f"{v:g}" for v in VDDS)]
     # signoff sim exits 1 when a row of the trim bench misses, which is no fault of the run.
     # A run that failed leaves no figures, and sample_runs stops on that.
     allowed = (0, 1) if bench == "trim" else (0,)
-    if done.returncode not in allowed:
-        raise SystemExit(f"ideal-spread: {' '.join(command)} failed (exit {done.returncode}); "
-                         f"see {OUT / (bench + '_' + corner + '.log')}")
+    _, done = run_signoff_sim(arguments, out, OUT / f"{bench}_{corner}.log", "ideal-spread", allowed)
     NETLISTS.add("schematic" if "Schematic of" in done.stdout else "extracted core")
     return out / "spec" / bench
 

@@ -4,7 +4,6 @@
 """make model-fits: the model_fit bench at slow, tt and fast through signoff sim, collected in
 model/lna122_fits.json, which make trim-table and make model-spread read."""
 import json
-import subprocess
 import sys
 from pathlib import Path
 
@@ -15,22 +14,16 @@ from model import lna122_model as lm  # noqa: E402
 
 OUT = ROOT / "build/model_fits"
 FITS = ROOT / "model/lna122_fits.json"
-CONFIG = "signoff/lna122.toml"
 CORNERS = ("slow", "tt", "fast")
 
 
 def signoff_sim(corner):
     out = OUT / corner
-    command = ["signoff", "sim", CONFIG, "model_fit", "--corner", corner, "-j", "1",
-               "--out", str(out.relative_to(ROOT))]
-    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    (OUT / f"{corner}.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
-        raise SystemExit(f"model-fits: {' '.join(command)} failed (exit {done.returncode}); "
-                         f"see {OUT / (corner + '.log')}")
+    command, _ = window_sweep.run_signoff_sim(["model_fit", "--corner", corner, "-j", "1"], out,
+                                              OUT / f"{corner}.log", "model-fits")
     path = out / "spec" / "model_fit" / corner / "model_fit.json"
     try:
-        return " ".join(command), json.loads(path.read_text())
+        return command, json.loads(path.read_text())
     except (OSError, json.JSONDecodeError) as exc:
         raise SystemExit(f"model-fits: cannot read {path} ({exc})") from exc
 

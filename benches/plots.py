@@ -3,7 +3,6 @@
 #---------------------------------------------------------------
 """make plots: the curves bench at slow, tt and fast through signoff sim, drawn into doc/ and
 tabled in build/plots/curves.md."""
-import subprocess
 import sys
 from pathlib import Path
 
@@ -11,11 +10,10 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from benches.window_sweep import cells_revision, revision  # noqa: E402
+from benches.window_sweep import cells_revision, revision, run_signoff_sim  # noqa: E402
 from model import rfx, spicerun, trim  # noqa: E402
 
 OUT = ROOT / "build/plots"
-CONFIG = "signoff/lna122.toml"
 CORNERS = ("slow", "tt", "fast")
 TEMPS = (("cold", -40), ("room", 27), ("hot", 85))
 COLOURS = {"slow": "tab:blue", "tt": "tab:green", "fast": "tab:red"}
@@ -23,13 +21,7 @@ COLOURS = {"slow": "tab:blue", "tt": "tab:green", "fast": "tab:red"}
 
 def run_corner(corner):
     out = OUT / corner
-    command = ["signoff", "sim", CONFIG, "curves", "--corner", corner,
-               "--out", str(out.relative_to(ROOT))]
-    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    (OUT / f"{corner}.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
-        raise SystemExit(f"plots: {' '.join(command)} failed (exit {done.returncode}); "
-                         f"see {OUT / (corner + '.log')}")
+    run_signoff_sim(["curves", "--corner", corner], out, OUT / f"{corner}.log", "plots")
     folder = out / "spec" / "curves" / corner
     log = folder / "command.log"
     try:

@@ -22,17 +22,24 @@ SEED = 1
 CORES = 2
 
 
-def signoff_sim(corner, out, samples=None):
-    command = ["signoff", "sim", CONFIG, "window", "--corner", corner, "-j", str(CORES),
-               "--out", str(out.relative_to(ROOT))]
-    if samples:
-        command += ["--samples", str(samples), "--seed", str(SEED)]
+def run_signoff_sim(arguments, out, log, who, allowed=(0,)):
+    """`signoff sim CONFIG ARGUMENTS --out OUT` from the project's root, its output kept in `log`.
+
+    An exit code outside `allowed` stops the sweep. Returns the command line and its result."""
+    command = ["signoff", "sim", CONFIG, *arguments, "--out", str(out.relative_to(ROOT))]
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    (out.parent / f"{out.name}.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
-        raise SystemExit(f"window: {' '.join(command)} failed (exit {done.returncode}); "
-                         f"see {out.parent / (out.name + '.log')}")
-    return " ".join(command)
+    log.write_text(done.stdout + done.stderr)
+    if done.returncode not in allowed:
+        raise SystemExit(f"{who}: {' '.join(command)} failed (exit {done.returncode}); see {log}")
+    return " ".join(command), done
+
+
+def signoff_sim(corner, out, samples=None):
+    arguments = ["window", "--corner", corner, "-j", str(CORES)]
+    if samples:
+        arguments += ["--samples", str(samples), "--seed", str(SEED)]
+    command, _ = run_signoff_sim(arguments, out, out.parent / f"{out.name}.log", "window")
+    return command
 
 
 def bench_figures(folder):
