@@ -54,7 +54,7 @@ from one gain measured at 27 C, 2.5 V and code 3.
 | trim register: flow violations, setup and hold slack at slow and fast, 5 % derate | 0, at least 0 ns | 0, 4.22 ns, 0.19 ns | | routed netlist |
 
 Before trim, S21 at 27 C and code 0 is 14.79, 20.54 and 25.29 dB at slow, tt and fast
-(`make window`, extracted). The gain-spread goals are unmet after five recorded attempts
+(`make window`, extracted, circuit 2de4668). The gain-spread goals are unmet after five recorded attempts
 (doc/attempts), and the noise figure's stretch goal of 8 dB and the S11 stretch goal of -12 dB are
 missed at slow, 85 C and fast, -40 C. Every unmet figure and unbuilt part is listed in
 `signoff/pending`, which CI prints. doc/datasheet.md gives the full results.

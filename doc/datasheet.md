@@ -201,7 +201,7 @@ reversed or swapped pin order would show. The stage currents at codes 0 and 7 ar
 
 ## 8. Layout
 
-The core measures 243.6 by 68.5 um. It is drawn by layout/lna122_core.py from the kit's PCells with
+The core measures 243.6 by 68.5 um (16674 um2 in `signoff run signoff/lna122_core.toml`, CI at commit 3d0c0fb). It is drawn by layout/lna122_core.py from the kit's PCells with
 listed wires, and `signoff run signoff/lna122_core.toml` finds no DRC error and an LVS match. Every
 RF figure in this datasheet labelled extracted comes from the core's extracted netlist
 (capacitance only) inside the lines and networks.

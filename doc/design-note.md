@@ -8,7 +8,7 @@ far end, with line matching at the input, between the stages and at the output. 
 run 4.9 mA and 5.4 mA from 3.5 V and give about 7 dB each; its LNA1 measured 13.5 dB of gain and a
 9.6 dB noise figure at 122 GHz against 16.1 dB and 8.3 dB in simulation (Table II).
 
-Here the stages run 6.1 mA and 7.1 mA at code 0, tt, 27 C, from 2.5 V (core bench, extracted). A 3-bit trim on both mirrors
+Here the stages run 6.1 mA and 7.1 mA at code 0, tt, 27 C, from 2.5 V (6.06 and 7.12 mA in the register-DAC bench, `signoff sim signoff/lna122.toml register_dac --corner tt` at commit a8deb74, extracted). A 3-bit trim on both mirrors
 takes the gain of every die to one target at 27 C from a single measurement.
 
 ## 2. Changes from the published design

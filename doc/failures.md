@@ -54,8 +54,8 @@ bound keeps the drop in R_c within 60 mV.
 
 ## 8. A stray sen pulse moved the trim code
 
-The first register loaded the shadow register into trim on every falling edge of sen. A sen pulse
-across one sclk rise, meant for another receiver on a shared bus, moved the code from 3 to 7, and a
+The first register (commit d78b1b4) loaded the shadow register into trim on every falling edge of
+sen. In an Icarus case written for the register's review, a sen pulse across one sclk rise, meant for another receiver on a shared bus, moved the code from 3 to 7, and a
 frame cut after two bits loaded leftover bits. The testbench missed it because its reference model
 copied the RTL. Fix: a count of the frame's bits, cleared while sen or rst_n is low, and a valid flag
 that lets only a frame of exactly three bits load. The testbench's model is now written from the
@@ -73,12 +73,34 @@ pins read 0 without an error. The bench now passes the bare file name and fails 
 ## 10. The clock tree delayed sen behind a gate
 
 The bit count's clear is gated by sen, and the clock-tree step treated the AND gate as a clock gate
-and balanced it with 43 delay buffers, which missed setup by 0.07 ns. Fix: CTS_ARGS with
+and balanced it with 43 delay buffers, which missed setup by 0.07 ns (flow bench on the RTL of
+commit 443186d). Fix: CTS_ARGS with
 -no_insertion_delay in the flow's settings.
 
 ## 11. Fitted stages without wiring read 1.5 dB low
 
 The model's stages fitted without the extracted wiring capacitances left the LNA's S21 up to 1.5 dB
-low. Cause: 1 to 4 fF on the cascode node, the CB base and C_cb's plate shape the stage's output
+low (development runs of the model bench before commit 7e2fe09, whose scripts are not kept). Cause: 1 to 4 fF on the cascode node, the CB base and C_cb's plate shape the stage's output
 admittance, to which the resonant load line is most sensitive. Fix: the model reads those
 capacitances from the extracted netlist and places them between its nodes.
+
+## 12. The register's block failed the density rules
+
+The routed register broke each of the 15 density and fill rules of the platform's KLayout deck, and
+the kit's filler at its default shapes reached only 30 % Activ and 24 % Metal1 against 35 %
+(trial runs of the flow on commit a4f1e54). Cause: a block this small has no room for the kit's
+default fill patterns outside its rows. Fix: flow/lna122_trim/fill.drc fills the block's outline
+with the kit's patterns at a closer pitch, and the flow runs the deck itself, because ORFS's make
+drc rebuilds 6_final.gds and drops the fill.
+
+## 13. The model's emitter as a series impedance read 1.6 dB high
+
+Emitter degeneration added as a series impedance on the stage's two-port overstated S21 by 1.6 dB
+(development runs before commit 7e2fe09). Cause: the cascode-base network returns its current to
+ground, not through the emitter line. Fix: the block bench has a port on each emitter, and the
+model closes the emitter line inside its nodal stage.
+
+## 14. An sp analysis with ten ports never finished
+
+The model's first passive deck held all ten two-ports (20 ports) and did not finish in 40 s, where
+eight ports took 5.6 s. Fix: each passive block has its own two-port deck.
