@@ -138,9 +138,13 @@ so in the last column and stands in ``signoff/pending``.
    * - R20
      - Mismatch spreads the trimmed gain at slow, 85 C, 2.375 V from 9.4 to 10.7 dB.
      - high
-     - Window margin for mismatch; the dominant mismatch found and enlarged.
+     - Window margin for mismatch; the dominant mismatch found and enlarged. In the layout each
+       mirror diode and its CE share a row between two dummy npn13G2, 1 um apart, so both see an
+       npn on either side.
      - ``spread_hot_lo``: 11.07 dB lowest of 60 values (signoff run, extracted core). The dominant
-       mismatch is the kit's 10 % area draw of every npn13G2, which no size averages out.
+       mismatch is the kit's 10 % area draw of every npn13G2, which no size averages out. The
+       dummies: LVS on ``signoff/lna122_core.toml`` matches with them dropped as shorted devices.
+       The kit's draws do not depend on layout, so no run shows what the dummies buy.
    * - R21
      - Three bits cannot cover an 11.4 dB window in 1 dB steps.
      - medium

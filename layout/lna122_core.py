@@ -119,6 +119,19 @@ def npn(nx, x, y):
     return device
 
 
+def dummy_npn(x, y):
+    """An npn13G2 of Nx=1 with base, collector and emitter strapped on its left: LVS drops it once the strap meets gnd."""
+    device = npn(1, x, y)
+    strap = x - 1.6
+    y_e = snap(device.emitter.center().y)
+    rect("Metal1", strap, device.base.bottom, device.base.left, device.base.top)
+    rect("Metal1", strap, device.collector.bottom, device.collector.left, device.collector.top)
+    rect("Metal1", strap, device.base.bottom, strap + 0.5, device.collector.top)
+    rect("Metal2", strap, y_e - 0.3, device.emitter.left, y_e + 0.3)
+    stack("Metal1", "Metal2", strap + 0.25, y_e)
+    return device
+
+
 def label(net, x, y, side):
     """A port: a TopMetal2 pad flush with the core's edge, its pin shape and its text."""
     if side == "top":
@@ -186,7 +199,8 @@ def switch(width, length, fingers, x, y, dummy):
 
 
 def dac_row(mirror, x0, y_switch, trim_buses, y_tap):
-    """One mirror's DAC units between two dummies: (right end, strap x of each unit, gate x of each unit)."""
+    """One mirror's DAC units between two dummies: (right end, strap x of each unit, gate x of each unit,
+    x of each slot's ground drop)."""
     size = MIRROR[mirror]
     unit_nx, (r_width, r_length), (s_width, s_length, fingers) = size["unit_nx"], size["unit_r"], size["switch"]
     npn_width = 6.7 + 1.85 * (unit_nx - 1)
@@ -195,7 +209,7 @@ def dac_row(mirror, x0, y_switch, trim_buses, y_tap):
     pitch = snap(max(npn_width, switch_width + 2.2 + b_width + 1.0, r_width + 2.0) + 1.0)
     order = [None] + bit_order(size["units"]) + [None]
     y_res, y_npn, y_vref = row_levels(mirror, y_switch)
-    straps, gates = [], []
+    straps, gates, drops = [], [], []
     # Every terminal of a dummy goes to gnd, so LVS drops it as a shorted device.
     for slot, bit in enumerate(order):
         dummy = bit is None
@@ -246,23 +260,25 @@ def dac_row(mirror, x0, y_switch, trim_buses, y_tap):
 
         # ground drop from the source bar to the substrate tie
         wire("Metal2", [(left + 0.15, y_switch + 0.3), (left + 0.15, y_tap)], 0.3)
+        drops.append(snap(left + 0.15))
         stack("Metal1", "Metal2", left + 0.15, y_tap)
 
     right = x0 + len(order) * pitch
     rect("Metal2", x0 + 0.2, y_switch + 0.11, right, y_switch + 0.5)
-    return right, straps, gates
+    return right, straps, gates, drops
 
 
 #---------------------------------------------------------------
 # cascode stage with its mirror diode
 #---------------------------------------------------------------
-def stage(mirror, x_left, y_ce, y_vref, y_switch):
+def stage(mirror, x_left, y_ce, y_vref, y_switch, drops):
     """Q_ce, Q_cb, R_g, C_cb, R_d, C_d, the mirror diode with R_m, and R_b, from x_left.
 
-    Returns (ports, right edge, top, x of the vref drop, x of the ground line)."""
+    drops: x of the DAC row's ground drops. Returns (ports, right edge, top, x of the vref drop,
+    x of the ground line)."""
     size = MIRROR[mirror]
     ports = {}
-    x_l = x_left + 15.5
+    x_l = x_left + 18.5                # room for Q_ce's dummy between R_b and Q_ce
     x_ce = x_l + 3.35
     ce = npn(STAGE["ce_nx"], x_ce, y_ce)
     y_cb = snap(y_ce + 7.11 + 1.5)
@@ -284,14 +300,30 @@ def stage(mirror, x_left, y_ce, y_vref, y_switch):
     # Port channel, left to right: b, f, e. The feed end f is shorted by C_f outside the core,
     # so its line screens the base line from the emitter's and keeps it far from the collector's.
 
-    # e: emitter of Q_ce
-    x_e = x_l - 3.5
-    rect("Metal2", x_e - 0.35, ce.emitter.bottom, ce.emitter.left + 0.2, ce.emitter.top)
-    stack("Metal2", "TopMetal2", x_e, ce.emitter.center().y, 2, 2)
-    ports["e"] = (x_e, ce.emitter.center().y - 1.0, 2.0)
+    # Row of the CE: dummy, Q_ce, Q_m, dummy, each 1 um from the next, so Q_ce and Q_m both see
+    # an npn on either side. Wires to the left dummy's right pass over it on Metal3.
+    dummy_l = dummy_npn(snap(x_l - 1.0 - 3.35), y_ce)
+
+    # left dummy to gnd: up from its collector, then down on Metal4 to the nearest DAC ground drop
+    x_dl = snap(dummy_l.collector.center().x)
+    y_dl = snap(dummy_l.collector.top + 0.5)
+    rect("Metal1", x_dl - 0.15, dummy_l.collector.bottom, x_dl + 0.15, y_dl + 0.25)
+    stack("Metal1", "Metal4", x_dl, y_dl)
+    x_land = min(drops, key=lambda x: abs(x - x_dl))
+    y_jog = y_switch + 1.5
+    wire("Metal4", [(x_dl, y_dl), (x_dl, y_jog), (x_land, y_jog), (x_land, y_switch + 0.3)], 0.6)
+    stack("Metal2", "Metal4", x_land, y_switch + 0.3)
+
+    # e: emitter of Q_ce, on Metal3 over the dummy; nine Via2 for the stage current
+    x_e = x_left + 12.0
+    y_e = snap(ce.emitter.center().y)
+    stack("Metal2", "Metal3", snap(ce.emitter.left + 0.8), y_e, 3, 3)
+    rect("Metal3", x_e - 0.35, ce.emitter.bottom, ce.emitter.left + 1.4, ce.emitter.top)
+    stack("Metal3", "TopMetal2", x_e, y_e, 2, 2)
+    ports["e"] = (x_e, y_e - 1.0, 2.0)
 
     # b: base of Q_ce, under the channel on Metal3
-    x_b = x_l - 12.5
+    x_b = x_left + 3.0
     x_drop = x_l + 1.5
     y_b = snap(ce.base.center().y - 1.1)
     rect("Metal1", x_drop - 0.25, ce.base.bottom, ce.base.left + 0.2, ce.base.top)
@@ -302,7 +334,7 @@ def stage(mirror, x_left, y_ce, y_vref, y_switch):
     ports["b"] = (x_b, y_b - 1.0, 2.0)
 
     # R_b from vref to f
-    x_f = x_l - 8.0
+    x_f = x_left + 7.5
     rb = Placed("rppd", {"w": um(RB[0]), "l": um(RB[1]), "b": "0"}, x_f - RB[0] / 2, y_vref + 1.0)
     rb_bottom, rb_top = rb.pins("Metal1")
     stack("Metal1", "Metal3", x_f, y_vref)
@@ -312,23 +344,34 @@ def stage(mirror, x_left, y_ce, y_vref, y_switch):
     rect("Metal1", x_f - 0.35, rb_top.bottom, x_f + 0.35, y_f)
     ports["f"] = (x_f, y_f - 1.0, 2.0)
 
-    # mirror diode beside Q_ce, same row and orientation
+    # mirror diode beside Q_ce, same row and orientation, then its dummy, then R_m
     x_m = snap(ce_right + 1.0 + 3.35)
     qm = npn(size["diode_nx"], x_m, y_ce)
+    dummy_r = dummy_npn(snap(qm.box.right + 1.0 + 3.35), y_ce)
     rm = Placed("rppd", {"w": um(size["rm"][0]), "l": um(size["rm"][1]), "b": "0"},
-                qm.box.right + 1.2, qm.base.center().y + 0.28)
+                dummy_r.box.right + 1.2, qm.base.center().y + 0.28)
     rm_bottom, rm_top = rm.pins("Metal1")
-    rect("Metal1", qm.base.right - 0.2, qm.base.bottom, rm_bottom.right, qm.base.top)
-    jog = rm.box.left - 0.6
-    rect("Metal1", qm.collector.right - 0.2, qm.collector.bottom, jog + 0.3, qm.collector.top)
-    rect("Metal1", jog, qm.collector.bottom, jog + 0.3, rm_top.top)
-    rect("Metal1", jog, rm_top.bottom, rm_top.right, rm_top.top)
     x_vref = snap(rm_top.center().x)
     y_rm = snap(rm_top.top + 0.8)
     rect("Metal1", x_vref - 0.35, rm_top.bottom, x_vref + 0.35, y_rm)
     stack("Metal1", "Metal4", x_vref, y_rm)
     wire("Metal4", [(x_vref, y_rm), (x_vref, y_vref)], 0.6)
     stack("Metal3", "Metal4", x_vref, y_vref)
+
+    # Q_m's base to R_m and its collector to vref, on Metal3 over the dummy
+    hop = snap(qm.box.right + 0.55)
+    y_hop = snap(qm.base.bottom - 0.8)
+    rect("Metal1", qm.base.right - 0.2, qm.base.bottom, hop + 0.15, qm.base.top)
+    rect("Metal1", hop - 0.15, y_hop - 0.2, hop + 0.15, qm.base.top)
+    stack("Metal1", "Metal3", hop, y_hop)
+    x_rmb = snap(rm_bottom.center().x)
+    wire("Metal3", [(hop, y_hop), (x_rmb, y_hop)], 0.3)
+    stack("Metal1", "Metal3", x_rmb, y_hop)
+    rect("Metal1", x_rmb - 0.15, y_hop - 0.2, x_rmb + 0.15, rm_bottom.top)
+    rect("Metal1", qm.collector.right - 0.2, qm.collector.bottom, hop + 0.15, qm.collector.top)
+    rect("Metal1", hop - 0.15, qm.collector.bottom, hop + 0.15, y_rm + 0.2)
+    stack("Metal1", "Metal3", hop, y_rm)
+    wire("Metal3", [(hop, y_rm), (x_vref, y_rm)], 0.3)
 
     # C_cb against Q_cb, its plate lead turned down to R_g
     ccb_size = STAGE["ccb"]
@@ -386,7 +429,7 @@ def stage(mirror, x_left, y_ce, y_vref, y_switch):
     rect("Metal5", x_gnd - 0.5, y_gnd - 0.4, x_gnd + 0.5, ccb_y + 1.0)
     wire("Metal4", [(x_gnd, y_gnd), (x_gnd, y_switch + 0.3)], 0.6)
     stack("Metal2", "Metal4", x_gnd, y_switch + 0.3)
-    rect("Metal2", qm.emitter.right - 0.2, qm.emitter.bottom, x_gnd + 0.35, qm.emitter.top)
+    rect("Metal2", qm.emitter.right - 0.2, qm.emitter.bottom, dummy_r.emitter.left + 0.2, qm.emitter.top)
     stack("Metal2", "Metal4", x_gnd, qm.emitter.center().y)
 
     return ports, cd.box.right, max(ccb.box.top, cd.box.top), x_vref, x_gnd
@@ -437,8 +480,8 @@ def build():
 
     for mirror in (1, 3):
         _, _, y_vref = row_levels(mirror, y_switch)
-        row_right, straps, row_gates = dac_row(mirror, x_left + 3.0, y_switch, bus, y_tap)
-        found, stage_right, stage_top, x_vref, x_gnd = stage(mirror, x_left, y_ce, y_vref, y_switch)
+        row_right, straps, row_gates, drops = dac_row(mirror, x_left + 3.0, y_switch, bus, y_tap)
+        found, stage_right, stage_top, x_vref, x_gnd = stage(mirror, x_left, y_ce, y_vref, y_switch, drops)
         for name, value in found.items():
             ports[names[mirror].get(name, f"{name}{mirror}")] = value
         tops.append(stage_top)

@@ -202,7 +202,11 @@ reversed or swapped pin order would show. The stage currents at codes 0 and 7 ar
 ## 8. Layout
 
 The core measures 243.6 by 68.5 um (16674 um2 in `signoff run signoff/lna122_core.toml`, CI at commit 3d0c0fb). It is drawn by layout/lna122_core.py from the kit's PCells with
-listed wires, and `signoff run signoff/lna122_core.toml` finds no DRC error and an LVS match. Every
+listed wires, and `signoff run signoff/lna122_core.toml` finds no DRC error and an LVS match. Each
+mirror diode sits in its CE's row, 1 um from it, between two dummy npn13G2 with every terminal on
+gnd, so the diode and the CE both have an npn 1 um away on either side. The CE's emitter and base
+wires and the diode's wires to R_m pass over the dummies on Metal3. The DAC units stand in a row
+with a dummy unit at each end, and each C_cb abuts its CB device. Every
 RF figure in this datasheet labelled extracted comes from the core's extracted netlist
 (capacitance only) inside the lines and networks.
 
@@ -253,4 +257,3 @@ Every row of signoff/pending is printed below: a locked row not met yet (lna122:
 | lna122:spec:slope | unmet, -0.213 dB/GHz at slow, code 0, 27 C against at least -0.15 (signoff run, extracted core): the slow die's peak sits at 116.7 GHz, as lna122:spec:peak_ghz; lower-Q loads give -0.101 but cut the slow die at 85 C to 8.8 dB (doc/attempts/peak-3) |
 | lna122:goals:gain_spread_cold_db | unmet, 3.62 dB against 2 dB (signoff run at 6efb643, extracted core), also the best of five attempts (doc/attempts); the design note's section 5.3 shows it out of reach with three bits and the kit's HBT mismatch: the slow die gains 2.6 dB more than the fast die from 27 to -40 C, and fast samples above the window stay at code 7 |
 | lna122:goals:gain_spread_hot_db | unmet, 2.74 dB against 2 dB (signoff run at 6efb643, extracted core, the model's table); best 2.59 dB with the window sweeps' table (c899486), five attempts in doc/attempts; quantisation alone spreads dies by up to a step of 1.4 to 1.7 dB |
-| layout-matching | not built: each mirror diode sits beside its CE in the same row and orientation, 1 um away, but their neighbours differ (the CE has its port wires on one side, the diode its R_m on the other) and no dummy npn evens them; a dummy beside the CE needs its base and emitter wires moved to higher metal, which moves every RF figure and the model's fits, and the kit's mismatch draws do not depend on layout, so no run here can show the effect |
