@@ -80,8 +80,9 @@ def revision(paths, who="window"):
 
 
 def cells_revision(who="window"):
-    """The last commit that touched the circuit."""
-    return revision(["cells", "benches/lna122_fixture.spice"], who)
+    """The last commit that touched the circuit: its cells, the drawn core that the RF benches
+    extract, and the fixture."""
+    return revision(["cells", "layout", "benches/lna122_fixture.spice"], who)
 
 
 def summary(result):

@@ -41,9 +41,9 @@ BETAS = np.round(np.arange(0.0, 0.2501, 0.005), 6)
 DIES = 2001                     # dies spaced evenly in m from slow to fast, for the spreads
 
 # Twice the standard deviation of the slow die's code-0 gain over ten mismatch samples, from
-# the window sweeps of commit 2de4668's circuit on the extracted core (make window). Redo it
-# with make window after a change to the matched devices.
-MODEL_MARGIN_DB = 0.543
+# the window sweeps of circuit ba38e05 on the extracted core (make window). Redo it with
+# make window after a change to the circuit or the drawn core.
+MODEL_MARGIN_DB = 0.652
 
 
 class WindowError(ValueError):
