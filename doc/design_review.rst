@@ -60,18 +60,19 @@ so in the last column and stands in ``signoff/pending``.
      - The trim range is smaller than the process spread, and a clamped search says nothing.
      - high
      - The trim bench prints ``clamped``; a project row holds clamped = 0.
-     - ``trim_clamped`` row at tt, slow and fast with ten samples, unmet for 3 of 30 samples and
-       pending (signoff run, extracted core).
+     - ``trim_clamped`` row at tt, slow and fast with ten samples, unmet for 6 of 30 samples and
+       pending (signoff run at 875e5c0, extracted core).
    * - R8
      - 10 dB per stage is a ceiling, not a plan.
      - medium
      - 8 dB per stage budgeted; 11.5 dB worst corner before trim as the target.
-     - ``s21`` row: 10.93 dB at slow, 85 C on the extracted core. No one-stage bench was built.
+     - ``s21`` row: 10.87 dB at slow, 85 C on the extracted core (signoff run at 875e5c0). No
+       one-stage bench was built.
    * - R9
      - S11 reaches -7 dB at the extremes as Q1's input capacitance moves with trim and temperature.
      - medium
      - Narrow trim range on stage 1; emitter return line TL_E1.
-     - ``s11`` row: -9.31 dB at fast, -40 C on the extracted core.
+     - ``s11`` row: -9.29 dB at fast, -40 C on the extracted core (signoff run at 875e5c0).
    * - R10
      - A failed operating point or measure inside a command bench was invisible.
      - high
@@ -93,7 +94,8 @@ so in the last column and stands in ``signoff/pending``.
      - high
      - Networks re-centred with lower Q; peak within 118 to 130 GHz.
      - Networks re-sized by ``make recentre``. ``peak_ghz`` and ``slope`` rows, both pending: peaks
-       at 116.7 to 129.7 GHz, slope -0.213 dB/GHz at slow, code 0 (signoff run, extracted core).
+       at 116.6 to 129.6 GHz, slope -0.214 dB/GHz at slow, code 0 (signoff run at 875e5c0,
+       extracted core).
    * - R14
      - mu has 4 % margin at 1 GHz and 250 to 270 GHz.
      - medium
@@ -119,7 +121,8 @@ so in the last column and stands in ``signoff/pending``.
      - A model row with only a maximum passes a model that reads 4 dB low.
      - medium
      - gain_error_db is the absolute difference.
-     - ``model`` row: the model bench prints the absolute difference, at most 0.23 dB (slow, 85 C).
+     - ``model`` row: the model bench prints the absolute difference, at most 0.24 dB (slow, 85 C,
+       signoff run at 875e5c0).
        ``tests/test_model.py`` gives a model 4 dB low and one 4 dB high the same 4 dB, over the
        row's 1 dB.
    * - R18
@@ -141,34 +144,37 @@ so in the last column and stands in ``signoff/pending``.
      - Window margin for mismatch; the dominant mismatch found and enlarged. In the layout each
        mirror diode and its CE share a row between two dummy npn13G2, 1 um apart, so both see an
        npn on either side.
-     - ``spread_hot_lo``: 11.07 dB lowest of 60 values (signoff run, extracted core). The dominant
-       mismatch is the kit's 10 % area draw of every npn13G2, which no size averages out. The
-       dummies: LVS on ``signoff/lna122_core.toml`` matches with them dropped as shorted devices.
-       The kit's draws do not depend on layout, so no run shows what the dummies buy.
+     - ``spread_hot_lo``: 10.73 dB lowest of 60 values (signoff run at 875e5c0, extracted core).
+       The dominant mismatch is the kit's 10 % area draw of every npn13G2, which no size averages
+       out. The dummies: LVS on ``signoff/lna122_core.toml`` matches with them dropped as shorted
+       devices. The kit's draws do not depend on a device's surroundings, so no run shows what the
+       dummies buy.
    * - R21
      - Three bits cannot cover an 11.4 dB window in 1 dB steps.
      - medium
      - Depth at least the process spread plus 1 dB, steps as the DAC's law gives them.
-     - ``make window`` prints depth and largest step: fast depth 11.43 dB against 12.81 dB needed
-       with the samples, largest step 1.72 dB (fast), extracted core. Attempts 3 and 4 in doc/attempts.
+     - ``make window`` prints depth and largest step: fast depth 11.37 dB against 13.49 dB needed
+       with the samples, largest step 1.71 dB (fast), extracted core, circuit ba38e05. Attempts 3
+       and 4 in doc/attempts.
    * - R22
      - Trimming stage 1 deep breaks S11 at fast, -40 C.
      - medium
      - Depth from stage 2 with DAC units larger than its mirror diode.
-     - Stage 2's units take most of the depth by area ratio; ``s11`` row at every corner: -9.31 dB
+     - Stage 2's units take most of the depth by area ratio; ``s11`` row at every corner: -9.29 dB
        worst at fast, -40 C, code 7 (signoff run, extracted core).
    * - R23
      - The spread budget does not close with three bits.
      - medium
      - Analysis in the design note, three recorded attempts, goals pending with best figures.
-     - Spread goals pending after four attempts (doc/attempts): 3.62 dB at -40 C and 2.59 dB at
-       85 C on the extracted core; the design note's section 5.3 gives the measured terms.
+     - Spread goals pending after five attempts (doc/attempts): best 3.60 dB at -40 C and 2.59 dB
+       at 85 C, 4.32 and 4.28 dB at 875e5c0 with the mismatch samples re-drawn, extracted core; the
+       design note's section 5.3 gives the measured terms.
    * - R24
      - No choice of G_t gives the slow die its gain at 85 C.
      - high
      - A gain row on the RF design: slow, 85 C, 2.375 V, code 0, lowest of ten samples at least 10.5 dB.
-     - ``slow_die`` row (gain bench), met: 11.37 dB lowest of ten samples on the extracted core
-       (signoff run), up from 9.07 dB before the networks were re-centred.
+     - ``slow_die`` row (gain bench), met: 11.26 dB lowest of ten samples on the extracted core
+       (signoff run at 875e5c0), up from 9.07 dB before the networks were re-centred.
    * - R25
      - The clamped flag marks good dies at the ends of the table.
      - low

@@ -104,3 +104,20 @@ model closes the emitter line inside its nodal stage.
 
 The model's first passive deck held all ten two-ports (20 ports) and did not finish in 40 s, where
 eight ports took 5.6 s. Fix: each passive block has its own two-port deck.
+
+## 15. The window sweeps named their circuit by the schematic alone
+
+`make window` and `make plots` labelled their figures with the last commit of cells/ and the
+fixture, but every RF bench simulates the extracted core, so a change to the layout alone kept an
+old label (the window after the dummies of commit ba38e05 still read circuit 2de4668). Fix: the
+label counts layout/ too.
+
+## 16. Four dummy devices re-drew every mismatch sample
+
+The dummies beside each CE and mirror diode (commit ba38e05) add npn13G2 instances to the extracted
+netlist, which changes the order in which ngspice takes its mismatch draws. With the same seeds every
+sample is a new die: the hot-spread row's fast sample 2 now reads 22.20 dB at the reset code, 1.6 dB
+above the fast corner, and stays 2.1 dB above G_t at code 7. The spread rows and the clamped row
+moved with it (signoff run at commit ac825aa: hot spread 4.28 dB, against 2.74 dB before). No fix:
+ten samples a corner give figures that move by this much from one draw to the next, and the
+design note's section 5.3 says so.

@@ -40,14 +40,14 @@ cascode-base network (R_g, C_cb, R_d and C_d) are simulated at the corner as two
 each, at the three temperatures. The pads are the 20 fF of the network cell. Passive noise is
 2kT (Z + Z^H) in chain form at the run's temperature.
 
-The fitted laws of stage 1 at 27 C are listed below (`make model-fits`, revision 2c98515). Stage
-2's agree with them to 0.1 %.
+The fitted laws of stage 1 at 27 C are listed below (`make model-fits`, revision ba38e05, the
+core with its dummies). Stage 2's n, re, tauF and Cje agree with them to 0.03 %.
 
 | corner | n | re (ohm) | re_law (ohm) | tauF (ps) | Cje (fF) | Cmu at 3 mA (fF) | rb at 3 mA (ohm) | VA (V) |
 |---|---|---|---|---|---|---|---|---|
-| slow | 1.050 | 11.53 | 0.07 | 0.309 | 13.1 | 3.25 | 21.1 | 10 |
-| tt | 1.045 | 9.67 | 0.08 | 0.271 | 11.3 | 2.97 | 18.4 | 12 |
-| fast | 1.040 | 7.78 | 0.08 | 0.234 | 9.5 | 2.69 | 15.8 | 18 |
+| slow | 1.050 | 11.54 | 0.07 | 0.309 | 13.0 | 3.25 | 21.1 | 9 |
+| tt | 1.045 | 9.67 | 0.08 | 0.272 | 11.2 | 2.97 | 18.5 | 12 |
+| fast | 1.041 | 7.78 | 0.08 | 0.235 | 9.5 | 2.69 | 15.8 | 17 |
 
 With re inside the device, tauF, Cmu and the output conductance take up what re did to the
 terminal Y, so they are no longer the device's own values. The fits reproduce the block bench's
@@ -69,8 +69,8 @@ The mirror ratio is the CE current over the reference current at code 0 and 27 C
 intends 4 times the reference less the mirror's base current and the off units' bleed, about
 3.8, and the core bench shows the CE current 7.7 % above that equation at code 0. The project
 rows mirror_ratio1 and mirror_ratio2 therefore hold both ratios between 3.6 and 4.6, which keeps
-4.1 within about 12 %. The ratios at 2.5 V from `make model-fits` (revision 2c98515) are listed
-below.
+4.1 within about 12 %. The ratios at 2.5 V from `make model-fits` (revision ba38e05; revision
+2c98515 gave the same to 1 part in 1000) are listed below.
 
 | corner | mirror_ratio1 | mirror_ratio2 | stage 1 at code 0, 27 C (mA) | stage 2 at code 0, 27 C (mA) |
 |---|---|---|---|---|
@@ -95,20 +95,20 @@ corner, takes the stage currents at that code from the bias law, and prints gain
 and prints the transistors' stage currents next to the law's, with current_error_pct, the larger
 difference of the two stages in percent of the transistors'.
 
-The figures below come from `signoff sim signoff/lna122.toml model --corner CORNER -j 1` at commit
-6be9902, extracted core, at each corner's own supply.
+The figures below come from the model bench in `signoff run signoff/lna122.toml` at commit
+875e5c0, extracted core with its dummies, at each corner's own supply.
 
 | corner | temp (C) | code | stage 1 law / transistors (mA) | stage 2 law / transistors (mA) | current_error_pct | model S21 (dB) | transistor S21 (dB) | gain_error_db | model NF (dB) | transistor NF (dB) | NF error (dB) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | -40 | 5 | 2.92 / 2.89 | 1.20 / 1.19 | +1.16 | 15.193 | 15.109 | 0.083 | 5.16 | 5.53 | -0.37 |
-| tt | 27 | 5 | 3.71 / 3.67 | 1.54 / 1.53 | +1.16 | 13.465 | 13.398 | 0.067 | 6.60 | 6.85 | -0.25 |
-| tt | 85 | 5 | 4.36 / 4.32 | 1.84 / 1.82 | +1.15 | 11.671 | 11.636 | 0.035 | 7.90 | 8.05 | -0.15 |
-| slow | -40 | 1 | 4.26 / 4.22 | 3.46 / 3.41 | +1.33 | 16.259 | 16.324 | 0.065 | 6.24 | 6.49 | -0.25 |
-| slow | 27 | 1 | 5.34 / 5.30 | 4.37 / 4.31 | +1.30 | 13.419 | 13.573 | 0.154 | 8.08 | 8.11 | -0.02 |
-| slow | 85 | 1 | 6.21 / 6.16 | 5.11 / 5.05 | +1.25 | 10.694 | 10.928 | 0.234 | 9.78 | 9.65 | +0.13 |
-| fast | -40 | 7 | 2.46 / 2.43 | 0.89 / 0.88 | +1.46 | 15.038 | 14.905 | 0.133 | 4.32 | 4.66 | -0.34 |
-| fast | 27 | 7 | 3.12 / 3.08 | 1.14 / 1.13 | +1.43 | 14.035 | 13.906 | 0.129 | 5.51 | 5.80 | -0.29 |
-| fast | 85 | 7 | 3.68 / 3.63 | 1.36 / 1.35 | +1.39 | 12.955 | 12.840 | 0.115 | 6.57 | 6.81 | -0.24 |
+| tt | -40 | 5 | 2.92 / 2.89 | 1.20 / 1.19 | +1.16 | 15.149 | 15.065 | 0.083 | 5.15 | 5.53 | -0.37 |
+| tt | 27 | 5 | 3.71 / 3.67 | 1.54 / 1.53 | +1.16 | 13.416 | 13.348 | 0.068 | 6.60 | 6.85 | -0.25 |
+| tt | 85 | 5 | 4.36 / 4.32 | 1.84 / 1.82 | +1.15 | 11.622 | 11.587 | 0.035 | 7.90 | 8.05 | -0.15 |
+| slow | -40 | 1 | 4.26 / 4.22 | 3.46 / 3.41 | +1.33 | 16.177 | 16.246 | 0.069 | 6.23 | 6.49 | -0.25 |
+| slow | 27 | 1 | 5.34 / 5.30 | 4.37 / 4.31 | +1.31 | 13.346 | 13.504 | 0.158 | 8.08 | 8.10 | -0.03 |
+| slow | 85 | 1 | 6.21 / 6.16 | 5.11 / 5.05 | +1.25 | 10.630 | 10.870 | 0.240 | 9.77 | 9.65 | +0.12 |
+| fast | -40 | 7 | 2.46 / 2.43 | 0.89 / 0.88 | +1.46 | 15.023 | 14.890 | 0.133 | 4.32 | 4.66 | -0.34 |
+| fast | 27 | 7 | 3.12 / 3.08 | 1.14 / 1.13 | +1.43 | 14.014 | 13.883 | 0.131 | 5.51 | 5.80 | -0.29 |
+| fast | 85 | 7 | 3.68 / 3.63 | 1.36 / 1.35 | +1.39 | 12.930 | 12.812 | 0.118 | 6.56 | 6.81 | -0.24 |
 
 The mirror ratios at each corner's own supply are listed below (same runs).
 
@@ -116,11 +116,11 @@ The mirror ratios at each corner's own supply are listed below (same runs).
 |---|---|---|
 | tt | 4.079 | 4.081 |
 | slow | 3.937 | 3.927 |
-| fast | 4.238 | 4.261 |
+| fast | 4.239 | 4.261 |
 
-The worst gain error is 0.23 dB at slow, 85 C, against the row's limit of 1 dB. The law's
+The worst gain error is 0.24 dB at slow, 85 C, against the row's limit of 1 dB. The law's
 currents read 1.1 to 1.5 % above the transistors' operating point at every corner and temperature.
-The model's NF now reads -0.37 to +0.13 dB from the transistors', against +0.1 to +0.6 dB with re
+The model's NF now reads -0.37 to +0.12 dB from the transistors', against +0.1 to +0.6 dB with re
 outside the device (commit 2573e93). NF is recorded here and is judged by no row.
 
 One run of the model bench now takes about 75 s of CPU at one temperature (tt, 27 C), because the
@@ -130,48 +130,51 @@ stages are fitted twice and the bias block adds 72 operating points.
 
 `make trim-table` takes each corner's window (S21 at every code at 27, -40 and 85 C, 2.5 V) from
 the model's fits of all three corners in `model/lna122_fits.json`, and applies the table's rule.
-The model carries no mismatch, so G_t keeps the 0.543 dB margin below the slow die's code-0 gain
-that the window sweeps' samples gave. The committed `model/trim_table.toml` is exactly this
-table, generated from the fits of revision 2c98515, and its header says so. `tests/test_model.py`
-regenerates it from the committed fits and fails if any threshold or G_t moves by more than
-1 mdB. The table is compared below with the one from the window sweeps (circuit 2de4668) that it
-replaced.
+The model carries no mismatch, so G_t keeps a margin of 0.652 dB below the slow die's code-0
+gain, twice the standard deviation of that gain over the window sweeps' ten samples (`make
+window`, circuit ba38e05). The committed `model/trim_table.toml` is exactly this table, generated
+from the fits of revision ba38e05, and its header says so. `tests/test_model.py` regenerates it
+from the committed fits and fails if any threshold or G_t moves by more than 1 mdB. The table is
+compared below with the one it replaced (fits of revision 2c98515, the core without the dummies
+beside its CEs, margin 0.543 dB) and with the one from the window sweeps (circuit 2de4668) that
+came before.
 
 | threshold | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|
-| window sweeps (dB) | 11.042 | 12.191 | 13.531 | 14.990 | 16.548 | 18.267 | 20.109 |
-| model, committed (dB) | 11.027 | 12.145 | 13.419 | 14.820 | 16.332 | 18.014 | 19.833 |
+| window sweeps, 2de4668 (dB) | 11.042 | 12.191 | 13.531 | 14.990 | 16.548 | 18.267 | 20.109 |
+| model, 2c98515 (dB) | 11.027 | 12.145 | 13.419 | 14.820 | 16.332 | 18.014 | 19.833 |
+| model, ba38e05, committed (dB) | 10.864 | 11.976 | 13.239 | 14.629 | 16.127 | 17.792 | 19.602 |
 
-G_t is 14.099 dB, against 14.243 dB from the window sweeps.
+G_t is 13.913 dB, against 14.099 dB before and 14.243 dB from the window sweeps. Of the 0.19 dB
+that it moved, 0.08 dB comes from the dummies' wiring (the model's S21 at the reset code is 0.04
+to 0.07 dB lower at the three corners) and 0.11 dB from the larger margin.
 
-The trim bench with this table (`signoff sim signoff/lna122.toml trim --corner tt,slow,fast -j 2`,
-commit 6be9902) gives the nominal dies the codes below. Its mismatch samples were stopped before
-they finished, so the clamped and spread rows' samples were not rerun with this table.
+The trim bench with this table (`signoff run signoff/lna122.toml`, commit 875e5c0) gives the
+nominal dies the codes below.
 
 | corner | measured gain at code 3 (dB) | code | clamped | S21 at -40 C (dB) | S21 at 27 C (dB) | S21 at 85 C (dB) |
 |---|---|---|---|---|---|---|
-| slow | 11.047 | 1 | 0 | 16.32 | 13.57 | 10.93 |
-| tt | 16.468 | 5 | 0 | 15.11 | 13.40 | 11.64 |
-| fast | 20.625 | 7 | 0 | 14.91 | 13.91 | 12.84 |
+| slow | 10.991 | 1 | 0 | 16.25 | 13.50 | 10.87 |
+| tt | 16.402 | 5 | 0 | 15.07 | 13.35 | 11.59 |
+| fast | 20.586 | 7 | 0 | 14.89 | 13.88 | 12.81 |
 
-The tt die moved from code 4 to code 5, and these three dies now spread by 1.42 dB at -40 C,
-0.51 dB at 27 C and 1.91 dB at 85 C.
+These three dies spread by 1.36 dB at -40 C, 0.54 dB at 27 C and 1.94 dB at 85 C.
 
 ## 5. Spread against bias current and temperature
 
 `make model-spread` evaluates the committed fits at 2.5 V and writes the full tables and a plot
-to `build/model_spread` (fits of revision 2c98515). A failed run writes `spread.md` with FAILED
+to `build/model_spread` (fits of revision ba38e05). A failed run writes `spread.md` with FAILED
 and its cause, and exits non-zero. `make model-fits` does the same in `build/model_fits/fits.md`.
 The spread of S21 over slow, tt and fast before trim is listed below for codes 0 and 7.
 
 | temp (C) | code | least S21 (dB) | most S21 (dB) | spread (dB) | worst NF (dB) |
 |---|---|---|---|---|---|
-| -40 | 0 | 17.65 | 26.79 | 9.14 | 6.30 |
-| -40 | 7 | 7.72 | 15.00 | 7.28 | 6.87 |
-| 27 | 0 | 14.64 | 25.22 | 10.58 | 8.19 |
-| 27 | 7 | 5.56 | 13.99 | 8.43 | 8.74 |
-| 85 | 0 | 11.80 | 23.50 | 11.70 | 9.93 |
-| 85 | 7 | 3.45 | 12.90 | 9.45 | 10.44 |
+| -40 | 0 | 17.56 | 26.75 | 9.18 | 6.29 |
+| -40 | 7 | 7.69 | 14.98 | 7.29 | 6.87 |
+| 27 | 0 | 14.57 | 25.14 | 10.58 | 8.18 |
+| 27 | 7 | 5.53 | 13.97 | 8.44 | 8.73 |
+| 85 | 0 | 11.74 | 23.41 | 11.68 | 9.91 |
+| 85 | 7 | 3.42 | 12.88 | 9.45 | 10.44 |
 
 The model's gain at the reset code can sit on the other side of a threshold from the tester's.
 A die whose model gain lies within 0.24 dB of a threshold, the model bench's worst gain error
@@ -180,14 +183,13 @@ nominal die after the committed table's pick is listed below.
 
 | corner | code | S21 at -40 C (dB) | S21 at 27 C (dB) | S21 at 85 C (dB) |
 |---|---|---|---|---|
-| slow | 0 (model's pick) | 17.65 | 14.64 | 11.80 |
-| slow | 1 (within 0.24 dB) | 16.37 | 13.56 | 10.88 |
-| tt | 5 (model's pick) | 15.19 | 13.47 | 11.67 |
-| tt | 4 (within 0.24 dB) | 16.79 | 14.97 | 13.09 |
-| fast | 7 | 15.00 | 13.99 | 12.90 |
+| slow | 1 (model's pick) | 16.29 | 13.48 | 10.81 |
+| slow | 0 (within 0.24 dB) | 17.56 | 14.57 | 11.74 |
+| tt | 5 | 15.15 | 13.42 | 11.62 |
+| fast | 7 | 14.98 | 13.97 | 12.88 |
 
-At the model's picks these three dies spread by 2.66 dB at -40 C, 1.18 dB at 27 C and 1.23 dB
-at 85 C. Over every listed code the worst spread is 2.66, 1.42 and 2.21 dB. Mismatch and supply
+At the model's picks these three dies spread by 1.31 dB at -40 C, 0.55 dB at 27 C and 2.06 dB
+at 85 C. Over every listed code the worst spread is 2.58, 1.15 and 2.06 dB. Mismatch and supply
 are not in the model, and the spread rows, which hold them, give more (`signoff/pending`).
 
 ## 6. Findings
