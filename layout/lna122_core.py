@@ -119,16 +119,21 @@ def npn(nx, x, y):
     return device
 
 
-def dummy_npn(x, y):
-    """An npn13G2 of Nx=1 with base, collector and emitter strapped on its left: LVS drops it once the strap meets gnd."""
-    device = npn(1, x, y)
+def strap_left(device, x, top):
+    """Base and collector joined on Metal1 by a strap left of the pins, run up to top; its x."""
     strap = x - 1.6
-    y_e = snap(device.emitter.center().y)
     rect("Metal1", strap, device.base.bottom, device.base.left, device.base.top)
     rect("Metal1", strap, device.collector.bottom, device.collector.left, device.collector.top)
-    rect("Metal1", strap, device.base.bottom, strap + 0.5, device.collector.top)
-    rect("Metal2", strap, y_e - 0.3, device.emitter.left, y_e + 0.3)
-    stack("Metal1", "Metal2", strap + 0.25, y_e)
+    rect("Metal1", strap, device.base.bottom, strap + 0.5, top)
+    return strap
+
+
+def dummy_npn(nx, x, y):
+    """An npn13G2 with base, collector and emitter on one strap: LVS drops it once the strap meets gnd."""
+    device = npn(nx, x, y)
+    strap = strap_left(device, x, device.collector.top)
+    rect("Metal2", strap, y - 0.3, device.emitter.left, y + 0.3)
+    stack("Metal1", "Metal2", strap + 0.25, y)
     return device
 
 
@@ -215,20 +220,15 @@ def dac_row(mirror, x0, y_switch, trim_buses, y_tap):
         dummy = bit is None
         left = x0 + slot * pitch
         x_npn = snap(left + 3.35)
-        device = npn(unit_nx, x_npn, y_npn)
-        middle = snap((device.emitter.left + device.emitter.right) / 2)
-
-        # base and collector strapped on the left
-        strap = x_npn - 1.6
-        rect("Metal1", strap, device.base.bottom, device.base.left, device.base.top)
-        rect("Metal1", strap, device.collector.bottom, device.collector.left, device.collector.top)
-        rect("Metal1", strap, device.base.bottom, strap + 0.5, device.collector.top if dummy else y_vref + 0.31)
         if dummy:
-            rect("Metal2", strap, -0.3 + y_npn, device.emitter.left, 0.3 + y_npn)
-            stack("Metal1", "Metal2", strap + 0.25, y_npn)
+            device = dummy_npn(unit_nx, x_npn, y_npn)
         else:
+            # base and collector strapped on the left, up to the vref bus
+            device = npn(unit_nx, x_npn, y_npn)
+            strap = strap_left(device, x_npn, y_vref + 0.31)
             stack("Metal1", "Metal3", strap + 0.25, y_vref)
             straps.append(strap + 0.25)
+        middle = snap((device.emitter.left + device.emitter.right) / 2)
 
         # emitter resistor
         resistor = Placed("rppd", {"w": um(r_width), "l": um(r_length), "b": "0"}, middle - r_width / 2, y_res)
@@ -302,7 +302,7 @@ def stage(mirror, x_left, y_ce, y_vref, y_switch, drops):
 
     # Row of the CE: dummy, Q_ce, Q_m, dummy, each 1 um from the next, so Q_ce and Q_m both see
     # an npn on either side. Wires to the left dummy's right pass over it on Metal3.
-    dummy_l = dummy_npn(snap(x_l - 1.0 - 3.35), y_ce)
+    dummy_l = dummy_npn(1, snap(x_l - 1.0 - 3.35), y_ce)
 
     # left dummy to gnd: up from its collector, then down on Metal4 to the nearest DAC ground drop
     x_dl = snap(dummy_l.collector.center().x)
@@ -347,7 +347,7 @@ def stage(mirror, x_left, y_ce, y_vref, y_switch, drops):
     # mirror diode beside Q_ce, same row and orientation, then its dummy, then R_m
     x_m = snap(ce_right + 1.0 + 3.35)
     qm = npn(size["diode_nx"], x_m, y_ce)
-    dummy_r = dummy_npn(snap(qm.box.right + 1.0 + 3.35), y_ce)
+    dummy_r = dummy_npn(1, snap(qm.box.right + 1.0 + 3.35), y_ce)
     rm = Placed("rppd", {"w": um(size["rm"][0]), "l": um(size["rm"][1]), "b": "0"},
                 dummy_r.box.right + 1.2, qm.base.center().y + 0.28)
     rm_bottom, rm_top = rm.pins("Metal1")
