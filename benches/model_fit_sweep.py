@@ -30,9 +30,8 @@ def signoff_sim(corner):
 
 def revision():
     """The last commit that touched what the fits depend on, and whether the tree differs from it."""
-    return window_sweep.revision(["cells", "layout", "benches/lna122_fixture.spice",
-                                  "benches/model_blocks.py", "benches/model_fit.py",
-                                  "model/lna122_model.py"], "model-fits")
+    return window_sweep.revision(window_sweep.CIRCUIT_PATHS + [
+        "benches/model_blocks.py", "benches/model_fit.py", "model/lna122_model.py"], "model-fits")
 
 
 def record(lines):

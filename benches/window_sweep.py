@@ -79,10 +79,13 @@ def revision(paths, who="window"):
     return commit + (" with uncommitted changes" if dirty else "")
 
 
+# the circuit: its cells, the drawn core that the RF benches extract, and the fixture
+CIRCUIT_PATHS = ["cells", "layout", "benches/lna122_fixture.spice"]
+
+
 def cells_revision(who="window"):
-    """The last commit that touched the circuit: its cells, the drawn core that the RF benches
-    extract, and the fixture."""
-    return revision(["cells", "layout", "benches/lna122_fixture.spice"], who)
+    """The last commit that touched the circuit."""
+    return revision(CIRCUIT_PATHS, who)
 
 
 def summary(result):
