@@ -32,6 +32,7 @@ Xis    nc2  nl1 bis3 ne3 0      lna122_net_is
 Xf3    bf3  nf3 0               lna122_net_f3
 Xout   nc4  nl2 rfout 0         lna122_net_out
 Xcas   vcas1 vcas2 vcc 0        lna122_casbias
+Xsup   vcc  0                    lna122_supply
 Lf1  bf1  nb1  1
 Lin1 bin1 nb1  1
 Lf3  bf3  nb3  1

@@ -1,7 +1,10 @@
 *---------------------------------------------------------------
 * lna122_sources.spice  supply, PTAT references and code pins
 *---------------------------------------------------------------
-Vcc vcc 0 {vdd}
+* supply through a bond wire or probe needle to the vcc pad
+Vcc  vsup 0     {vdd}
+Rsup vsup vlead 0.2
+Lsup vlead vcc  1n
 
 * PTAT references from vcc
 * I0 is the reference at 27 C. Each reference needs 0.3 V across it, as a PMOS output does, and

@@ -30,6 +30,7 @@ Xis    c2f  nl1 nb3 ne3 gnd     lna122_net_is
 Xf3    nb3  nf3 gnd             lna122_net_f3
 Xout   nc4  nl2 rfout gnd       lna122_net_out
 Xcas   vcas1 vcas2 vcc gnd      lna122_casbias
+Xsup   vcc  gnd                  lna122_supply
 .ends lna122_split
 
 Xdut rfin rfout vcc 0 iptat1 iptat2 trim2 trim1 trim0 c2b c2f lna122_split

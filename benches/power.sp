@@ -10,7 +10,7 @@ Rl rfout 0 50
 .control
 * Each stage's current is read as the drop across its collector feed R_c (between vcc and l1, l2),
 * because the core's devices are renumbered once it is extracted.
-save vcc i(Vcc) xdut.l1 xdut.l2
+save vsup vcc i(Vcc) xdut.l1 xdut.l2
 
 * stage currents at full supply
 op
@@ -23,7 +23,7 @@ echo "drop3_op_mv = $&drop3_op_mv"
 alter @vcc[pwl] = [ 0 0 100n $&vdd ]
 tran 1n 2u
 meas tran icc_a avg i(Vcc) from=1.5u to=2u
-meas tran vcc_v avg v(vcc) from=1.5u to=2u
+meas tran vcc_v avg v(vsup) from=1.5u to=2u
 let drop1 = v(vcc) - v(xdut.l1)
 let drop3 = v(vcc) - v(xdut.l2)
 meas tran drop1_v avg drop1 from=1.5u to=2u

@@ -61,6 +61,7 @@ TOP_LEVEL = [
     "Xf3    nb3 nf3 0 lna122_net_f3",
     "Xout   nc4 nl2 rfout 0 lna122_net_out",
     "Xcas   vcas1 vcas2 vcc 0 lna122_casbias",
+    "Xsup   vcc 0 lna122_supply",
 ]
 
 

@@ -56,7 +56,7 @@ Vp1 rfin 0 dc 0 ac 1 portnum 1 z0 50
 Vp2 rfout 0 dc 0 ac 1 portnum 2 z0 50
 .control
 op
-let pw = -i(Vcc)*v(vcc)*1000
+let pw = -i(Vcc)*v(vsup)*1000
 echo "power_mw = $&pw"
 sp lin 81 100e9 140e9
 wrdata {out}/band.txt s_1_1 s_2_1 s_1_2 s_2_2

@@ -42,3 +42,12 @@ XCout c4   nout  gnd  cap_rfcmim w=25e-6 l=25e-6           ; 0.95 pF, near a sho
 XTout nout rfout lna122_tline z0=63 deg=78.5               ; to the pad
 Cpad  rfout gnd  20f                                       ; pad
 .ends lna122_net_out
+
+* supply decoupling at the vcc pad
+.subckt lna122_supply vcc gnd
+XRdec  vcc  vdec gnd  rsil     w=36e-6 l=2e-6          ; 0.5 ohm, damps the bank against the supply lead
+XCdec1 vdec gnd       cap_cmim w=58e-6 l=58e-6         ; 5 pF each, 20 pF in all
+XCdec2 vdec gnd       cap_cmim w=58e-6 l=58e-6
+XCdec3 vdec gnd       cap_cmim w=58e-6 l=58e-6
+XCdec4 vdec gnd       cap_cmim w=58e-6 l=58e-6
+.ends lna122_supply

@@ -158,3 +158,13 @@ leads). A second search with a steep NF penalty moved it by less than 0.01 dB. C
 stage 2 at its full current. Stage 1's reference at 1.3 to 1.6 mA moved NF by at most 0.02 dB,
 while stage 2's at 1.6, 1.4, 1.3 and 1.2 mA gave 10.003, 9.974, 9.964 and 9.957 dB. Fix: stage 2's
 PTAT reference is 1.40 mA at 27 C (1.775 mA before), which also lowers the power.
+
+## 21. The LNA oscillated near 60 GHz through its supply lead
+
+Every bench fed vcc from an ideal source. Fed through 1 nH and 0.2 ohm, as a bond wire or a probe
+needle feeds the pad, mu at tt, 27 C, code 0 was -3.05 at 60 GHz (stability bench, extracted core
+with its leads, commit 6dba579 with the lead added). Cause: the chip had no supply decoupling, so
+the lead resonated with the load shorts and the stages' output capacitance, and both stages shared
+it. Fix: a 20 pF cap_cmim bank behind a 0.5 ohm rsil across vcc on the chip (lna122_supply in
+cells/lna122_net.spice), and every bench feeds vcc through the lead. mu is then 1.067 (tt), 1.055
+(highgain), 1.052 (fast) and 1.083 (slow), least over codes 0 to 7 and -40, 27 and 85 C.
