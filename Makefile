@@ -8,7 +8,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: sim test venv layout layout-png flow clean recentre crossings window trim-table ideal-spread \
-	plots datasheet model-fits model-spread leads rc-check
+	plots datasheet model-fits model-spread leads rc-check lvs-netlist
 
 venv: .venv/.done
 .venv/.done: requirements.txt
@@ -41,6 +41,10 @@ leads: venv
 	mkdir -p $(dir $(GDS))
 	$(KLAYOUT) -zz -r layout/lna122_core.py -rd gds=$(GDS) -rd table=layout/lna122_leads.toml
 	$(PY) model/wiring.py
+
+# the drawn LNA's LVS netlist, each line and lead a short, from the top level
+lvs-netlist: venv
+	$(PY) layout/lna122_lvs.py
 
 # the core extracted with resistance against the sign-off view at tt 27 C, fast -40 C and the
 # fourth corner, codes 0, 3 and 7 (a few minutes); results in build/rc_check. CORNERS=tt CODES=0
