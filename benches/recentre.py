@@ -41,12 +41,27 @@ CASES = [("slow", 0, 27, 2.5, True),
 # feed cases: corner, code, temperature, supply; a stage's base impedance is highest at code 7
 FEED_CASES = [("tt", 7, 27, 2.5), ("fast", 7, 85, 2.625), ("slow", 7, -40, 2.375)]
 
-# searched sizes: instance, parameter, lower, upper
+# searched sizes: instance, parameter, lower, upper; a line's lower bound is raised to its drawn
+# route (layout/lna122_routes.toml, written by the drawn LNA's script)
 PARAMS = [("XTesd", "deg", 30, 97), ("XTin", "deg", 5, 97), ("XCin", "w", 7, 20),
           ("XTf1", "deg", 60, 97), ("XTe1", "deg", 0.5, 12),
-          ("XTl1", "deg", 5, 97), ("XCis", "w", 7, 20), ("XTis", "deg", 1, 40),
+          ("XTl1", "deg", 5, 97), ("XCis", "w", 7, 20), ("XTis", "deg", 1, 40), ("XTis", "z0", 25, 60),
           ("XTf3", "deg", 30, 97), ("XTe3", "deg", 0.5, 12),
           ("XTl2", "deg", 5, 97), ("XTout", "deg", 5, 97)]
+ROUTES = ROOT / "layout/lna122_routes.toml"
+
+
+def route_bounds(path=ROUTES):
+    """{instance: shortest drawable length in degrees at 122 GHz} of the drawn LNA's lines."""
+    import tomllib
+    try:
+        table = tomllib.loads(Path(path).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as exc:
+        raise SystemExit(f"recentre: no drawn routes in {path} ({exc}); run make layout-lna122")
+    try:
+        return {inst: float(entry["route_deg"]) for inst, entry in table.items()}
+    except (KeyError, TypeError, ValueError, AttributeError) as exc:
+        raise SystemExit(f"recentre: {path} is garbled ({exc!r})")
 
 
 def read_sizes(text):
@@ -156,7 +171,9 @@ def main():
     env = write_spiceinit(OUT)
     net = (ROOT / "cells/lna122_net.spice").read_text()
     start = read_sizes(net)
-    lo = np.array([p[2] for p in PARAMS], float)
+    routes = route_bounds()
+    lo = np.array([max(p[2], routes.get(p[0], 0.0)) if p[1] == "deg" else p[2] for p in PARAMS], float)
+    start = np.maximum(start, lo)
     hi = np.array([p[3] for p in PARAMS], float)
     log = open(OUT / "search.log", "w")
     best = {"cost": np.inf}

@@ -8,7 +8,7 @@
 * input network
 .subckt lna122_net_in rfin b1 e1 gnd
 Cpad  rfin gnd  20f                                        ; pad
-XTesd rfin gnd  lna122_tline z0=90 deg=87.8                ; shorted ESD stub, tunes the pad
+XTesd rfin gnd  lna122_tline z0=88 deg=87.8                ; shorted ESD stub, tunes the pad, 88 ohm at the 2 um TopMetal2 floor
 XTin  rfin nin  lna122_tline z0=82 deg=45.3                ; towards Q1's noise match
 XCin  nin  b1   gnd  cap_rfcmim w=7.0e-6 l=7.0e-6          ; 75 fF, DC block in the match
 XTe1  e1   gnd  lna122_tline z0=50 deg=1.5                 ; emitter return, 2.2 pH with its drawn lead
