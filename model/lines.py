@@ -9,29 +9,30 @@ wiring model's reader: every dielectric between the plane's top and the strip, t
 holds the strip up to its top, the nitride over it and air above. Laplace's equation is solved by
 finite volumes on a non-uniform rectilinear grid over half the section (the symmetry plane is a
 magnetic wall), with the strip at its real thickness, cells graded geometrically from the strip's
-corners and a grounded box some 60 strip heights out. The capacitance per length with the
-dielectrics (C) and in air alone (C0) gives
+corners and a grounded box 100 strip heights out. The capacitance per length with the dielectrics
+(C) and in air alone (C0) gives
 
     eps_eff = C / C0,   Z0 = 1 / (c0 sqrt(C C0)),   L = 1 / (c0^2 C0).
 
 The series resistance has a DC part and a skin part for each conductor:
 
-    strip   R_dc = R_sheet / w
-            R_skin = R_s / mu0 * dL/dn                  (Wheeler's incremental inductance rule)
-    plane   R_dc = R_sheet * S / (1 - open)
-            R_skin = R_s / mu0 * dL/dn / (1 - open)
+    strip   R_dc = R_sheet / w             R_skin = R_s / mu0 * dL/dn
+    plane   R_dc = R_sheet S / (1 - a)     R_skin = R_s S / (1 - a)
 
-with R_s = sqrt(pi f mu0 rho) and rho = R_sheet * thickness. dL/dn is taken by central
-differences on the air solve, the strip's faces (or the plane) receding by half the skin depth at
-122 GHz. S = int(sigma^2) / (int sigma)^2 is the spread of the plane's current, which follows the
-surface charge of the air solve once omega L exceeds R (above about 1 GHz on this stack), and the
-slits run along the current, so they raise the plane's resistance by the metal they remove. Each
-conductor joins its two parts as a slab does,
+with R_s = sqrt(pi f mu0 rho) and rho = R_sheet * thickness. The strip's skin part follows
+Wheeler's incremental inductance rule, dL/dn taken by central differences on the air solve with
+every face of the strip receding by half its skin depth at 122 GHz, so the current crowding at
+its corners is the solved one. S = int(sigma^2) / (int sigma)^2 is the spread of the plane's
+current, which follows the surface charge of the air solve once omega L exceeds R (above about
+1 GHz on this stack); on a flat plane Wheeler's rule reduces to R_s S. The slits (open fraction a)
+run along the current and raise both plane parts by the metal they remove. Each conductor joins
+its two parts as a slab does,
 
     R(f) = R_dc Re(z coth z),   z = (1 + j) R_skin sqrt(f) / R_dc,
 
 which is R_dc at low f and R_skin sqrt(f) at high f, and the strip's and the plane's R(f) add.
-Dielectric loss, radiation and the slits' effect on C are not counted."""
+Dielectric loss, radiation, the slits' effect on C and the plane's DC spread below 1 GHz, which
+is wider than S gives, are not counted."""
 
 import argparse
 import functools
@@ -59,8 +60,10 @@ REFERENCE_HZ = 122e9
 # open area must pass its own figure to kit_stack.
 PLANE_OPEN = 0.06
 
-# verified accuracy of the solve against Hammerstad and Jensen and the finer grid
-ACCURACY = {"z0_pct": 1.0, "eps_eff_pct": 1.0}
+# The thin strip against Hammerstad and Jensen (eps_r 2.2, 4.1 and 9.8, w/h 0.3 to 3) was at worst
+# 0.35 % in Z0 and 0.15 % in eps_eff, and the kit's line moved 0.07 % and 0.02 % on a grid four
+# times finer at the corners.
+ACCURACY = {"z0_pct": 0.5, "eps_eff_pct": 0.3}
 
 
 # ---------------------------------------------------------------- cross-section
@@ -173,7 +176,7 @@ GROWTH = 0.1
 BOX = 100.0
 
 
-def _axis(keys, foci, fine, coarse, counts=None):
+def _axis(keys, foci, fine, growth, coarse, counts=None):
     """Grid points through every key, graded from the foci; counts fixes the cells per segment."""
     keys = np.asarray(keys, dtype=float)
     foci = np.asarray(foci, dtype=float)
@@ -184,7 +187,7 @@ def _axis(keys, foci, fine, coarse, counts=None):
         x = np.concatenate([np.linspace(a, b, 200)] + [f + near for f in foci] + [f - near for f in foci])
         x = np.unique(np.clip(x, a, b))
         distance = np.min(np.abs(x[:, None] - foci[None, :]), axis=1)
-        density = 1 / np.minimum(coarse, fine + GROWTH * distance)
+        density = 1 / np.minimum(coarse, fine + growth * distance)
         cumulative = np.concatenate(([0.0], np.cumsum((density[1:] + density[:-1]) / 2 * np.diff(x))))
         n = counts[k] if counts is not None else max(2, int(math.ceil(cumulative[-1])))
         made.append(n)
@@ -204,24 +207,27 @@ class _Geometry:
     eps: tuple              # eps_r of each interval between interfaces, then air
 
 
-def _grids(geometry, scale, dielectric=True, nominal=None):
-    """x and y grids, and the spacing that a moved section must keep (nominal)."""
+def _grids(geometry, refine, dielectric=True, nominal=None):
+    """x and y grids, and the spacing that a moved section must keep (nominal).
+
+    refine divides the corner cell by itself and the growth per cell by its root."""
     if nominal is None:
-        feature = min(geometry.half_width, geometry.bottom,
-                      geometry.top - geometry.bottom if geometry.top > geometry.bottom else geometry.bottom)
-        fine, far, counts = FINE * feature / scale, BOX * geometry.top, (None, None)
+        thickness = geometry.top - geometry.bottom
+        feature = min(geometry.half_width, geometry.bottom, thickness if thickness > 0 else geometry.bottom)
+        fine, growth = FINE * feature / refine, GROWTH / math.sqrt(refine)
+        far, counts = BOX * geometry.top, (None, None)
     else:
-        fine, far, counts = nominal
+        fine, growth, far, counts = nominal
     coarse = far / 8
 
     x_keys = [0.0, geometry.half_width, geometry.half_width + far]
-    x, x_counts = _axis(x_keys, [geometry.half_width], fine, coarse, counts[0])
+    x, x_counts = _axis(x_keys, [geometry.half_width], fine, growth, coarse, counts[0])
 
     inside = [i for i in geometry.interfaces if i < geometry.top + far] if dielectric else []
     y_keys = sorted({0.0, geometry.bottom, geometry.top, *inside, geometry.top + far})
     foci = [geometry.bottom, geometry.top]
-    y, y_counts = _axis(y_keys, foci, fine, coarse, counts[1])
-    return x, y, (fine, far, (x_counts, y_counts))
+    y, y_counts = _axis(y_keys, foci, fine, growth, coarse, counts[1])
+    return x, y, (fine, growth, far, (x_counts, y_counts))
 
 
 # ---------------------------------------------------------------- field solve
@@ -234,7 +240,6 @@ def _solve_field(geometry, x, y, dielectric):
     if dielectric:
         edges = np.asarray(geometry.interfaces)
         eps_y = np.asarray(geometry.eps)[np.searchsorted(edges, ymid, side="right") - 1]
-        eps_y[ymid < edges[0]] = geometry.eps[0]
     else:
         eps_y = np.ones(ny - 1)
     eps = np.broadcast_to(eps_y[None, :], (nx - 1, ny - 1))
@@ -274,16 +279,15 @@ def _solve_field(geometry, x, y, dielectric):
     charge = matrix @ potential
     strip_charge = charge[strip.ravel()].sum()
     plane_charge = -charge.reshape(nx, ny)[:, 0]
-    return strip_charge, plane_charge
+    return float(strip_charge), plane_charge
 
 
-def _geometry(width_um, stack, strip_recess=0.0, plane_recess=0.0):
-    interfaces = [0.0] + [layer.top_um for layer in stack.layers]
+def _geometry(width_um, stack, strip_recess=0.0):
     vertical = strip_recess if stack.strip_thickness_um > 0 else 0.0
     return _Geometry(half_width=width_um / 2 - strip_recess,
-                     bottom=stack.strip_bottom_um + vertical + plane_recess,
-                     top=stack.strip_top_um - vertical + plane_recess,
-                     interfaces=tuple(i + plane_recess if i > 0 else 0.0 for i in interfaces),
+                     bottom=stack.strip_bottom_um + vertical,
+                     top=stack.strip_top_um - vertical,
+                     interfaces=(0.0,) + tuple(layer.top_um for layer in stack.layers),
                      eps=tuple(layer.eps_r for layer in stack.layers) + (1.0,))
 
 
@@ -294,7 +298,7 @@ def _spread(x, plane_charge):
     dual[1:] += np.diff(x) / 2
     inner = slice(0, len(x) - 1)
     q, d = plane_charge[inner], dual[inner]
-    return np.sum(q ** 2 / d) / (2 * np.sum(q) ** 2)
+    return float(np.sum(q ** 2 / d) / (2 * np.sum(q) ** 2))
 
 
 def skin_depth_um(sheet_ohm, thickness_um, f_hz):
@@ -308,32 +312,34 @@ def _surface_ohm(sheet_ohm, thickness_um):
 
 
 @functools.lru_cache(maxsize=512)
-def _capacitances(width_um, stack, scale=1.0):
+def _capacitances(width_um, stack, refine=1.0):
     """(C, C0) in F/m."""
     geometry = _geometry(width_um, stack)
-    x, y, _ = _grids(geometry, scale)
+    x, y, _ = _grids(geometry, refine)
     c = 2 * EPS0 * _solve_field(geometry, x, y, True)[0]
     c0 = 2 * EPS0 * _solve_field(geometry, x, y, False)[0]
     return c, c0
 
 
 @functools.lru_cache(maxsize=512)
-def _losses(width_um, stack, scale=1.0):
+def _losses(width_um, stack, refine=1.0):
     """(strip R_dc, plane R_dc, strip R_skin at 1 Hz, plane R_skin at 1 Hz), ohm/m."""
+    if stack.strip_thickness_um <= 0:
+        raise ValueError(f"{stack.source or 'stack'}: a strip without thickness has no resistance")
     geometry = _geometry(width_um, stack)
-    x, y, nominal = _grids(geometry, scale, dielectric=False)
+    x, y, nominal = _grids(geometry, refine, dielectric=False)
     spread = _spread(x, _solve_field(geometry, x, y, False)[1]) * 1e6
 
     # The moved sections keep the nominal spacing and cell counts, so that the difference in L
     # is the strip's recession and not a change of grid.
     def inductance(recess):
         moved = _geometry(width_um, stack, strip_recess=recess)
-        mx, my, _ = _grids(moved, scale, dielectric=False, nominal=nominal)
+        mx, my, _ = _grids(moved, refine, dielectric=False, nominal=nominal)
         return 1 / (LIGHT ** 2 * 2 * EPS0 * _solve_field(moved, mx, my, False)[0])
 
-    step = skin_depth_um(stack.strip_sheet_ohm, stack.strip_thickness_um or 1.0, REFERENCE_HZ) / 2
+    step = skin_depth_um(stack.strip_sheet_ohm, stack.strip_thickness_um, REFERENCE_HZ) / 2
     slope = (inductance(step) - inductance(-step)) / (2 * step * 1e-6)
-    strip_skin = _surface_ohm(stack.strip_sheet_ohm, stack.strip_thickness_um or 1.0) / MU0 * slope
+    strip_skin = _surface_ohm(stack.strip_sheet_ohm, stack.strip_thickness_um) / MU0 * slope
 
     # the plane is flat, where Wheeler's rule is R_s S
     open_share = 1 / (1 - stack.plane_open)
@@ -390,7 +396,7 @@ class Line:
         return 20 / math.log(10) * self.r_per_m(f_hz) / (2 * self.z0) * 1e-3
 
     def um_per_deg(self, f_hz=REFERENCE_HZ):
-        return LIGHT / (f_hz * math.sqrt(self.eps_eff)) / 360 * 1e6
+        return 1 / 360 * LIGHT / (f_hz * math.sqrt(self.eps_eff)) * 1e6
 
 
 def _rounded(width_um):
@@ -400,12 +406,17 @@ def _rounded(width_um):
     return round(width, 4)
 
 
-def solve(width_um, stack=None):
-    """The line of that strip width on the stack (the kit's by default)."""
-    stack = _stack(stack)
+def _drawn(width_um, stack):
     width = _rounded(width_um)
     if width < stack.strip_min_width_um - 1e-9:
         raise ValueError(f"width {width} um is below the strip's minimum of {stack.strip_min_width_um} um")
+    return width
+
+
+def solve(width_um, stack=None):
+    """The line of that strip width on the stack (the kit's by default)."""
+    stack = _stack(stack)
+    width = _drawn(width_um, stack)
     c, c0 = _capacitances(width, stack)
     strip_dc, plane_dc, strip_skin, plane_skin = _losses(width, stack)
     return Line(width_um=width,
@@ -419,9 +430,9 @@ def solve(width_um, stack=None):
                 plane_skin_per_m=plane_skin)
 
 
-def z0_of(width_um, stack=None, scale=1.0):
+def z0_of(width_um, stack=None, refine=1.0):
     """(Z0, eps_eff) alone, without the loss solves."""
-    c, c0 = _capacitances(_rounded(width_um), _stack(stack), scale)
+    c, c0 = _capacitances(_rounded(width_um), _stack(stack), refine)
     return 1 / (LIGHT * math.sqrt(c * c0)), c / c0
 
 
@@ -448,7 +459,9 @@ def width_for_z0(z0, stack=None):
 
 def length_for_deg(deg, width_um, f_hz=REFERENCE_HZ, stack=None):
     """Centre-line length in um of a line of that electrical length."""
-    return deg * solve(width_um, stack).um_per_deg(f_hz)
+    stack = _stack(stack)
+    eps_eff = z0_of(_drawn(width_um, stack), stack)[1]
+    return deg / 360 * LIGHT / (f_hz * math.sqrt(eps_eff)) * 1e6
 
 
 # ---------------------------------------------------------------- command line

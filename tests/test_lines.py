@@ -4,8 +4,9 @@
 import math
 import time
 
+import numpy as np
 import pytest
-from scipy.constants import epsilon_0 as EPS0, mu_0 as MU0
+from scipy.constants import c as LIGHT, epsilon_0 as EPS0, mu_0 as MU0
 
 from conftest import CASES
 from model import lines, wiring
@@ -38,17 +39,53 @@ def test_thin_strip_reproduces_hammerstad_and_jensen(ratio):
 
 
 def test_kit_line_has_converged_on_the_grid(kit):
-    # Finer cells at the corners and half the growth per cell move Z0 and eps_eff by a small
-    # part of the stated accuracy.
-    coarse = lines.z0_of(5.18, kit)
-    growth = lines.GROWTH
-    try:
-        lines.GROWTH = growth / 2
-        fine = lines.z0_of(5.18, kit, scale=4.0)
-    finally:
-        lines.GROWTH = growth
-    assert abs(coarse[0] / fine[0] - 1) * 100 <= lines.ACCURACY["z0_pct"] / 2
-    assert abs(coarse[1] / fine[1] - 1) * 100 <= lines.ACCURACY["eps_eff_pct"] / 2
+    # a corner cell four times smaller and half the growth per cell
+    for width in (2.0, 25.0):
+        coarse = lines.z0_of(width, kit)
+        fine = lines.z0_of(width, kit, refine=4.0)
+        assert abs(coarse[0] / fine[0] - 1) * 100 <= lines.ACCURACY["z0_pct"] / 2
+        assert abs(coarse[1] / fine[1] - 1) * 100 <= lines.ACCURACY["eps_eff_pct"] / 2
+
+
+def moment_c0(width, thickness, height, segments=200):
+    """C0 / eps0 of a rectangular strip over a plane in air, by point matching of the charge on
+    its outline with its image in the plane."""
+    corners = np.array([(-width / 2, height), (width / 2, height),
+                        (width / 2, height + thickness), (-width / 2, height + thickness)])
+    starts, ends = [], []
+    for k in range(4):
+        a, b = corners[k], corners[(k + 1) % 4]
+        count = max(8, int(segments * np.linalg.norm(b - a) / (2 * (width + thickness))))
+        share = (1 - np.cos(np.linspace(0, math.pi, count + 1))) / 2
+        points = a + share[:, None] * (b - a)
+        starts.append(points[:-1])
+        ends.append(points[1:])
+    start, end = np.vstack(starts), np.vstack(ends)
+    middle = (start + end) / 2
+    length = np.linalg.norm(end - start, axis=1)
+
+    # potential at each middle from unit charge density on each segment and its image
+    nodes, weights = np.polynomial.legendre.leggauss(8)
+    quad = start[:, :, None] + (nodes + 1) / 2 * (end - start)[:, :, None]
+    dx = middle[:, None, 0, None] - quad[None, :, 0, :]
+    dy = middle[:, None, 1, None] - quad[None, :, 1, :]
+    image = np.log(np.hypot(dx, middle[:, None, 1, None] + quad[None, :, 1, :])) @ (weights / 2) * length
+    with np.errstate(divide="ignore"):
+        direct = np.log(np.hypot(dx, dy)) @ (weights / 2) * length
+    own = np.arange(len(length))
+    direct[own, own] = length * (np.log(length / 2) - 1)
+    charge = np.linalg.solve(image - direct, np.ones(len(length)))
+    return 2 * math.pi * np.sum(charge * length)
+
+
+@pytest.mark.parametrize("width", [3.0, 5.18, 30.0])
+def test_thick_strip_in_air_matches_a_moment_method(width):
+    # Hammerstad and Jensen's thickness term is 6 % off here, so the thick strip is held to a
+    # second method of the same section instead.
+    stack = own_stack(thickness_um=3.0, eps_r=1.0)
+    z0 = lines.z0_of(width, stack)[0]
+    assert z0 == pytest.approx(1 / (LIGHT * EPS0 * moment_c0(width, 3.0, HEIGHT)),
+                               rel=lines.ACCURACY["z0_pct"] / 100)
 
 
 def test_homogeneous_dielectric_gives_its_own_eps():
@@ -61,10 +98,9 @@ def test_wide_strip_approaches_the_parallel_plate():
     # a parallel-plate capacitor by the Schwartz-Christoffel transformation", 1937) taken with the
     # plane's image: C = eps w/h (1 + 2h/(pi w) (1 + ln(pi w/h)))
     ratio = 50
-    width = ratio * HEIGHT
-    line = lines.solve(width, own_stack(top_um=1e6))
+    z0, eps_eff = lines.z0_of(ratio * HEIGHT, own_stack(top_um=1e6))
     plate = OXIDE * EPS0 * ratio * (1 + 2 / (math.pi * ratio) * (1 + math.log(math.pi * ratio)))
-    assert line.c_per_m == pytest.approx(plate, rel=0.01)
+    assert math.sqrt(eps_eff) / (LIGHT * z0) == pytest.approx(plate, rel=0.01)
 
     # The skin parts of a thick strip tend to R_s / w, the strip's on its lower face. They come
     # from below, because the fringe spreads the current, and w/h = 200 leaves about 4 % of it.
@@ -127,6 +163,8 @@ def test_broken_technology_file_fails(name, message):
 def test_widths_outside_the_strip_limits_fail(kit):
     with pytest.raises(ValueError, match="minimum"):
         lines.solve(1.5, kit)
+    with pytest.raises(ValueError, match="positive"):
+        lines.solve(-5.0, kit)
     with pytest.raises(ValueError, match="narrower"):
         lines.width_for_z0(120.0, kit)
     with pytest.raises(ValueError, match="wider"):
