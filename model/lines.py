@@ -140,6 +140,7 @@ def kit_stack(itf_path=None, plane_open=PLANE_OPEN):
     strip, plane = tech.conductors[STRIP], tech.conductors[PLANE]
     base = plane.top_um
 
+    # dielectrics above the plane
     layers = []
     for layer in tech.dielectrics:
         bottom, top = max(layer.bottom_um, base), layer.top_um
@@ -237,6 +238,8 @@ def _solve_field(geometry, x, y, dielectric):
     nx, ny = len(x), len(y)
     dx, dy = np.diff(x), np.diff(y)
     ymid = (y[:-1] + y[1:]) / 2
+
+    # permittivity of each cell row
     if dielectric:
         edges = np.asarray(geometry.interfaces)
         eps_y = np.asarray(geometry.eps)[np.searchsorted(edges, ymid, side="right") - 1]
@@ -254,6 +257,7 @@ def _solve_field(geometry, x, y, dielectric):
     gy[:-1, :] += eps * dx[:, None] / 2
     gy /= dy[None, :]
 
+    # node matrix
     index = np.arange(nx * ny).reshape(nx, ny)
     a = np.concatenate((index[:-1, :].ravel(), index[:, :-1].ravel()))
     b = np.concatenate((index[1:, :].ravel(), index[:, 1:].ravel()))
@@ -264,6 +268,7 @@ def _solve_field(geometry, x, y, dielectric):
                                 (np.concatenate((a, b, np.arange(n))),
                                  np.concatenate((b, a, np.arange(n))))), shape=(n, n)).tocsr()
 
+    # strip at 1 V, plane and box at 0
     tol = 1e-9 * geometry.top
     strip = ((x[:, None] <= geometry.half_width + tol)
              & (y[None, :] >= geometry.bottom - tol) & (y[None, :] <= geometry.top + tol))
@@ -276,6 +281,7 @@ def _solve_field(geometry, x, y, dielectric):
     rhs = -matrix[free][:, fixed] @ potential[fixed]
     potential[free] = sparse_linalg.spsolve(matrix[free][:, free].tocsc(), rhs)
 
+    # charges
     charge = matrix @ potential
     strip_charge = charge[strip.ravel()].sum()
     plane_charge = -charge.reshape(nx, ny)[:, 0]
@@ -337,6 +343,7 @@ def _losses(width_um, stack, refine=1.0):
         mx, my, _ = _grids(moved, refine, dielectric=False, nominal=nominal)
         return 1 / (LIGHT ** 2 * 2 * EPS0 * _solve_field(moved, mx, my, False)[0])
 
+    # strip's skin part
     step = skin_depth_um(stack.strip_sheet_ohm, stack.strip_thickness_um, REFERENCE_HZ) / 2
     slope = (inductance(step) - inductance(-step)) / (2 * step * 1e-6)
     strip_skin = _surface_ohm(stack.strip_sheet_ohm, stack.strip_thickness_um) / MU0 * slope
@@ -345,6 +352,7 @@ def _losses(width_um, stack, refine=1.0):
     open_share = 1 / (1 - stack.plane_open)
     plane_skin = _surface_ohm(stack.plane_sheet_ohm, stack.plane_thickness_um) * spread * open_share
 
+    # DC parts
     strip_dc = stack.strip_sheet_ohm / (width_um * 1e-6)
     plane_dc = stack.plane_sheet_ohm * spread * open_share
     return strip_dc, plane_dc, strip_skin, plane_skin
