@@ -294,7 +294,6 @@ Every row of signoff/pending is printed below: a locked row not met yet (lna122:
 | lna122:goals:gain_spread_hot_db | tool: a [[goal]] takes no out_of_reach, so this goal, which the design note's section 5.3 shows out of reach with three bits and the kit's HBT mismatch, would fail --release where a row with its attempt records would stand; signoff computes the spread itself, so no own check stands in. Unmet, 2.96 dB against 2 dB (signoff run at 6b36149, extracted core with its drawn leads); best 2.59 dB (c899486, other mismatch draws); six attempts in doc/attempts (spread-1 to spread-6); quantisation alone spreads dies by up to a step of 1.76 to 2.22 dB |
 | layout-matching | part built: each mirror diode sits beside its CE with a dummy on its other side, and the DAC rows keep their end dummies, but each CE has no dummy on its outer side, because its base and emitter leave the core at the corner within 2.4 um (layout/lna122_core.py at 6e5b4dc); the kit draws HBT mismatch per instance whatever the surroundings, so no run here shows the cost |
 | lna122-drawn | not built yet: the whole LNA drawn as the cell lna122 (core on one RF axis, slotted Metal1 plane, every line on TopMetal2, network caps, ground-signal-ground and DC pads, supply decoupling), with its PNG |
-| line-model | not built yet: Z0, eps_eff and loss of a drawn TopMetal2 line from a 2-D field solution of the kit's cross-section, with its tests |
 | lines-gds-test | not built yet: the lines test on the GDS of lna122 (line widths and lengths against the line model, caps' sizes and feed widths, line ends on their ports) |
 | cut-gds-test | not built yet: the cut test on the GDS of lna122 (each line and RF ground lead cut, its ends on different nets) |
 | lna122-drawn-fault | not built yet: one layout fault on the drawn LNA, caught by the lines test, the cut test or a row |
