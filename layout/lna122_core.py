@@ -27,6 +27,7 @@ MIRROR = {
     3: {"diode_nx": 1, "rm": (1.0, 2.6), "unit_nx": 1, "unit_r": (10.0, 0.5), "switch": (40.0, 0.13, 8), "bleed": (0.5, 6.0), "units": (1, 2, 4)},
 }
 RB = (4.0, 2.6)                        # R_b1, R_b3 rppd, w l
+FEED = 2.0                             # cap_rfcmim feed width, as signoff extract writes it
 RC = (6.0, 4.0)                        # R_c1, R_c2 rsil, w l
 
 #---------------------------------------------------------------
@@ -348,7 +349,8 @@ def stage(mirror, names, y_vref, plane_right):
     ccb_size = STAGE["ccb"]
 
     # C_cb in the bottom corner, PLUS up and MINUS on the bottom edge as the k port
-    ccb = Placed("rfcmim", {"w": um(ccb_size), "l": um(ccb_size)}, 5.63, ccb_size + 5.63, 270)
+    # The PCell's default feed is 3 um, but the extracted netlist simulates wfeed=2u.
+    ccb = Placed("rfcmim", {"w": um(ccb_size), "l": um(ccb_size), "wfeed": um(FEED)}, 5.63, ccb_size + 5.63, 270)
     plus = ccb.pins("TopMetal1")[0]
     minus = ccb.pins("Metal5")[0]
     ring_top = ccb.box.top
