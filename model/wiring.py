@@ -386,39 +386,62 @@ def leads_from_table(table, tech, where="table"):
     if unknown:
         raise WiringError(f"{where}: {', '.join(unknown)} is not a branch of the core")
 
-    leads = {}
-    for port in PORTS:
-        branch = table[port]
-        if not isinstance(branch, dict):
-            raise WiringError(f"{where}: {port} is not a table")
-        unknown = sorted(set(branch) - {"about", "strip", "via"})
-        if unknown:
-            raise WiringError(f"{where}: {port}: unknown key {', '.join(unknown)}")
-        about = branch.get("about")
-        if not isinstance(about, str) or not about.strip():
-            raise WiringError(f"{where}: {port}: no about")
-        strips = branch.get("strip", [])
-        vias = branch.get("via", [])
-        if not isinstance(strips, list) or not isinstance(vias, list):
-            raise WiringError(f"{where}: {port}: strip and via must be arrays of tables")
-        if not strips and not vias:
-            raise WiringError(f"{where}: {port} lists no strip and no via")
-        leads[port] = Lead(port, about.strip(),
-                           tuple(_strip(tech, s, f"{where}: {port}.strip[{i}]") for i, s in enumerate(strips)),
-                           tuple(_stacks(tech, vias, f"{where}: {port}")))
-    return leads
+    return {port: _branch(tech, port, table[port], where) for port in PORTS}
 
 
-def read_leads(path=TABLE, tech=None):
+def _branch(tech, port, branch, where):
+    if not isinstance(branch, dict):
+        raise WiringError(f"{where}: {port} is not a table")
+    unknown = sorted(set(branch) - {"about", "strip", "via"})
+    if unknown:
+        raise WiringError(f"{where}: {port}: unknown key {', '.join(unknown)}")
+    about = branch.get("about")
+    if not isinstance(about, str) or not about.strip():
+        raise WiringError(f"{where}: {port}: no about")
+    strips = branch.get("strip", [])
+    vias = branch.get("via", [])
+    if not isinstance(strips, list) or not isinstance(vias, list):
+        raise WiringError(f"{where}: {port}: strip and via must be arrays of tables")
+    if not strips and not vias:
+        raise WiringError(f"{where}: {port} lists no strip and no via")
+    return Lead(port, about.strip(),
+                tuple(_strip(tech, s, f"{where}: {port}.strip[{i}]") for i, s in enumerate(strips)),
+                tuple(_stacks(tech, vias, f"{where}: {port}")))
+
+
+def extended(leads, table, tech, where="table"):
+    """The core's leads with the pieces that the drawn LNA adds beyond the core's pins, in series."""
+    if not isinstance(table, dict):
+        raise WiringError(f"{where} is not a table")
+    unknown = sorted(set(table) - set(PORTS))
+    if unknown:
+        raise WiringError(f"{where}: {', '.join(unknown)} is not a branch of the core")
+    out = dict(leads)
+    for port in table:
+        more = _branch(tech, port, table[port], where)
+        base = leads[port]
+        out[port] = Lead(port, f"{base.about}; {more.about}", base.strips + more.strips, base.stacks + more.stacks)
+    return out
+
+
+def _load(path):
     path = Path(path)
     try:
         with open(path, "rb") as handle:
-            table = tomllib.load(handle)
+            return tomllib.load(handle)
     except OSError as exc:
         raise WiringError(f"{path}: cannot read ({exc})") from exc
     except tomllib.TOMLDecodeError as exc:
         raise WiringError(f"{path}: {exc}") from exc
-    return leads_from_table(table, tech or read_technology(), str(path))
+
+
+def read_leads(path=TABLE, tech=None, top=None):
+    """The leads of the core's table, with the drawn LNA's pieces of `top` added where given."""
+    tech = tech or read_technology()
+    leads = leads_from_table(_load(path), tech, str(path))
+    if top is not None:
+        leads = extended(leads, _load(top), tech, str(top))
+    return leads
 
 
 # ---------------------------------------------------------------- lead elements
@@ -464,11 +487,16 @@ def netlist(leads, source="layout/lna122_leads.toml"):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="lead elements from the drawn-lead table")
     parser.add_argument("--table", default=str(TABLE))
+    parser.add_argument("--top", default=None, help="the drawn LNA's pieces beyond the core's pins")
     parser.add_argument("--out", default=str(LEADS))
     args = parser.parse_args(argv)
-    table = Path(args.table)
-    source = table.resolve().relative_to(ROOT) if table.resolve().is_relative_to(ROOT) else table
-    text = netlist(read_leads(table), str(source))
+
+    def shown(path):
+        path = Path(path)
+        return path.resolve().relative_to(ROOT) if path.resolve().is_relative_to(ROOT) else path
+
+    source = str(shown(args.table)) + (f" and {shown(args.top)}" if args.top else "")
+    text = netlist(read_leads(args.table, top=args.top), source)
     Path(args.out).write_text(text)
     print(f"wrote {args.out}")
 

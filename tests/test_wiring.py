@@ -175,3 +175,21 @@ def test_committed_leads_match_the_table():
             pytest.fail(f"{path.relative_to(ROOT)} is missing")
     expected = wiring.netlist(wiring.read_leads(table), "layout/lna122_leads.toml")
     assert leads.read_text() == expected, "cells/lna122_leads.spice differs from `make leads`"
+
+
+def test_drawn_lna_pieces_add_in_series(tech, table):
+    leads = wiring.leads_from_table(table, tech)
+    top = {"f1": {"about": "wire from C_f1 to the f1 pin",
+                  "strip": [{"layer": "Metal3", "box": [0.0, 0.0, 40.0, 3.0], "along": "x", "over": "Metal1"}]}}
+    both = wiring.extended(leads, top, tech)
+    wire = wiring._strip(tech, top["f1"]["strip"][0], "wire")
+    assert both["f1"].henry == pytest.approx(leads["f1"].henry + wire.henry)
+    assert both["f1"].ohm == pytest.approx(leads["f1"].ohm + wire.ohm)
+    assert wire.ohm == pytest.approx(0.088 * 40 / 3, rel=0.02)
+    assert both["f3"] == leads["f3"] and both["f1"].about.endswith("wire from C_f1 to the f1 pin")
+
+
+def test_drawn_lna_pieces_on_an_unknown_branch_fail(tech, table):
+    leads = wiring.leads_from_table(table, tech)
+    with pytest.raises(wiring.WiringError, match="rfin is not a branch"):
+        wiring.extended(leads, {"rfin": {"about": "x", "strip": []}}, tech)
