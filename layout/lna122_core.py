@@ -27,7 +27,6 @@ MIRROR = {
     3: {"diode_nx": 1, "rm": (1.0, 2.6), "unit_nx": 1, "unit_r": (10.0, 0.5), "switch": (40.0, 0.13, 8), "bleed": (0.5, 6.0), "units": (1, 2, 4)},
 }
 RB = (4.0, 2.6)                        # R_b1, R_b3 rppd, w l
-FEED = 2.0                             # cap_rfcmim feed width, as signoff extract writes it
 RC = (6.0, 4.0)                        # R_c1, R_c2 rsil, w l
 
 #---------------------------------------------------------------
@@ -67,7 +66,7 @@ layout.dbu = 0.001
 layout.technology_name = "sg13g2"
 top = layout.create_cell("lna122_core")
 
-# Each island is drawn in its own frame, a shift along x.
+# Stage 3 is drawn by the same code as stage 1, mirrored about the core's centre line.
 frame = db.DCplxTrans()
 leads = {}
 
@@ -265,7 +264,7 @@ def switch(width, length, fingers, x, y, dummy):
 
 def dac_row(mirror, x0, y_switch, trim_buses, y_tap, y_floor):
     """One mirror's DAC units between two dummies, grounded down to the plane's Metal2 at y_floor:
-    (right end, strap x of each unit, gate x of each unit, slot pitch)."""
+    (right end, strap x of each unit, gate x of each unit)."""
     size = MIRROR[mirror]
     unit_nx, (r_width, r_length), (s_width, s_length, fingers) = size["unit_nx"], size["unit_r"], size["switch"]
     npn_width = 6.7 + 1.85 * (unit_nx - 1)
@@ -319,328 +318,209 @@ def dac_row(mirror, x0, y_switch, trim_buses, y_tap, y_floor):
             wire("Metal2", [(gate, y_switch - 1.1), (gate, y_bus)], 0.3)
             stack("Metal2", "Metal3", gate, y_bus)
 
-        # ground drop from the source bar into the plane's bottom band, past the gaps of its comb
-        wire("Metal2", [(left + 0.15, y_switch + 0.3), (left + 0.15, y_floor - 1.5)], 0.3)
+        # ground drop from the source bar to the plane
+        wire("Metal2", [(left + 0.15, y_switch + 0.3), (left + 0.15, y_floor)], 0.3)
         stack("Metal1", "Metal2", left + 0.15, y_tap)
 
     right = x0 + len(order) * pitch
     rect("Metal2", x0 + 0.2, y_switch + 0.11, right, y_switch + 0.91)
-    return right, straps, gates, pitch
+    return right, straps, gates
 
 
 #---------------------------------------------------------------
-# via stacks and rotated transistors
+# cascode stage, C_cb, C_d and the mirror diode
 #---------------------------------------------------------------
-# Metal1 to TopMetal2 on an RF port: 90 cuts on Via1 to Via4, 25 on TopVia1, 12 on TopVia2
-PORT_STACK = (("Via1", 10, 9), ("Via2", 10, 9), ("Via3", 10, 9), ("Via4", 10, 9), ("TopVia1", 5, 5), ("TopVia2", 3, 4))
-PLATE_STACK = (("Via1", 14, 9), ("Via2", 14, 9), ("Via3", 14, 9), ("Via4", 14, 9), ("TopVia1", 7, 5))
-GROUND_STACK = (("Via1", 14, 9), ("Via2", 14, 9), ("Via3", 14, 9), ("Via4", 14, 9))
+def ccb_side(size):
+    """Right edge of the C_cb column: its ring, or the vcas stack beside its plate lead with
+    1.885 um to the quiet plane, whichever is further. Below 10.25 um the stack sets it, and the
+    plane, which starts 0.75 um inside this edge, then keeps 0.6 um (M1.f) from the ring's Metal1."""
+    ring = size + 11.23
+    side = max(size + 11.26, size / 2 + 16.385)
+    if side - 0.75 > ring:
+        side = max(side, ring + 0.6 + 0.75)
+    return snap(side)
 
 
-def riser(levels, x, y, branch=None):
-    """Cut arrays of the listed levels centred on x, y; the cuts' common outline, kept as one
-    stack of the branch's lead when a branch is given."""
-    outlines = [cuts(name, x, y, columns, rows) for name, columns, rows in levels]
-    footprint = db.DBox(min(box.left for box in outlines), min(box.bottom for box in outlines),
-                        max(box.right for box in outlines), max(box.top for box in outlines))
-    if branch:
-        for name, columns, rows in levels:
-            lead(branch, name, footprint, cuts=columns * rows)
-    return footprint
-
-
-def pad_of(levels, x, y, metal):
-    """Outline of a stack's pad on one metal, from the same arrays that riser draws."""
-    found = []
-    for name, columns, rows in levels:
-        lower, upper, size, space, wide, below, above = VIAS[name]
-        if metal not in (lower, upper):
-            continue
-        step_x = size + space
-        step_y = size + (wide if columns > 3 and rows > 3 else space)
-        width, height = (columns - 1) * step_x + size, (rows - 1) * step_y + size
-        grow = below if metal == lower else above
-        found.append(db.DBox(x - width / 2 - grow, y - height / 2 - grow, x + width / 2 + grow, y + height / 2 + grow))
-    return db.DBox(min(b.left for b in found), min(b.bottom for b in found), max(b.right for b in found), max(b.top for b in found))
-
-
-def npn270(nx, x, y):
-    """npn13G2 turned so that its base bar is on the west and its collector bar on the east, both upright."""
-    device = Placed("npn13G2", {"Nx": nx}, x, y, 270)
-    device.base, device.collector = sorted(device.pins("Metal1"), key=lambda box: box.left)
-    device.emitter = device.pins("Metal2")[0]
-    return device
-
-
-def npn180(nx, x, y):
-    """npn13G2 turned over: base bar on top, collector bar below, both level."""
-    device = Placed("npn13G2", {"Nx": nx}, x, y, 180)
-    device.collector, device.base = sorted(device.pins("Metal1"), key=lambda box: box.bottom)
-    device.emitter = device.pins("Metal2")[0]
-    return device
-
-
-def tie_npn270(device):
-    """Base and collector joined over the device's north end, the emitter cut up to them: a dummy."""
-    base, collector, emitter = device.base, device.collector, device.emitter
-    rect("Metal1", base.left, base.top - 0.1, collector.right, base.top + 0.5)
-    rect("Metal2", emitter.left, emitter.top - 0.1, emitter.right, base.top + 0.5)
-    cuts("Via1", emitter.center().x, base.top + 0.2, 3, 1)
-
-
-#---------------------------------------------------------------
-# one island: cascode, C_cb, C_d, mirror, DAC row
-#---------------------------------------------------------------
-def island(mirror, names, dac_west):
-    """One stage's island, drawn in its own frame with the RF column's west edge at x = 0.
-    The DAC row runs west of the column's east edge (dac_west) or east of x = 0. Returns the
-    island's extent and the RF axis height."""
+def stage(mirror, names, y_vref, plane_right):
+    """One stage, drawn as stage 1 sits, with the cascode on the left edge above C_cb, C_d beside
+    C_cb, and the CE row with R_m and R_b along the top edge. Returns (top edge, x of the vref drop)."""
     size = MIRROR[mirror]
-    bus = {2: 3.5, 1: 4.5, 0: 5.5}
-    y_tap, y_switch, y_floor = 7.0, 9.0, 3.0
-    y_res, y_npn, y_vref = row_levels(mirror, y_switch)
-    port = pad_of(PORT_STACK, 0.0, 0.0, "TopMetal2")
-    half_w, half_h = port.width() / 2, port.height() / 2
+    ccb_size = STAGE["ccb"]
 
-    ce_x, cb_x, xc, column = column_places()
-
-    # DAC row along the south edge
-    pitch = dac_pitch(mirror)
-    slots = sum(size["units"]) + 2
-    x0 = snap(column - slots * pitch) if dac_west else 0.0
-    right, straps, gates, _ = dac_row(mirror, x0, y_switch, bus, y_tap, y_floor)
-    end_dummy = snap((right - pitch if dac_west else x0) + 3.35)
-    Placed("ptap1", {"w": um(snap(right - x0 + 1.0)), "l": "1u"}, x0 - 0.5, y_tap - 0.5)
-    plane(x0 - 1.0, 0.0, right + 1.0, y_floor)
-    rect("Metal1", x0 - 1.0, 0.0, right + 1.0, y_tap + 0.5)
-    label("gnd", "Metal2", db.DBox(snap((x0 + right) / 2) - 1.0, 0.0, snap((x0 + right) / 2) + 1.0, 0.5))
-
-    # code buses, their pins beyond the row's far end
-    for bit, y in bus.items():
-        x = snap(x0 - 3.5 - 4.5 * bit) if dac_west else snap(right + 3.5 + 4.5 * bit)
-        rect("Metal3", min(gates + [x]) - 0.35, y - 0.25, max(gates + [x]) + 0.35, y + 0.25)
-        stack("Metal3", "Metal4", x, y)
-        wire("Metal4", [(x, y), (x, 0.25)], 0.6)
-        label(f"trim{bit}", "Metal4", rect("Metal4", x - 1.0, 0.0, x + 1.0, 1.0))
-
-    # quiet plane over the row, tied down through the end dummy at the column
-    y_plane = snap(y_vref + 1.2)
-    plane(0.5, y_plane, snap(column - 4.0), snap(y_plane + 4.0))
-    rect("Metal2", end_dummy - 0.3, y_npn, end_dummy + 0.3, y_plane + 1.0)
-
-    # C_d over the row at the column, its top plate down to vcas on the south edge
-    cd_size = STAGE["cd"]
-    x_cd = snap(column - cd_size - 0.6) if dac_west else 0.6
-    Placed("cmim", {"w": um(cd_size), "l": um(cd_size)}, x_cd, 0.6)
-    tab = rect("TopMetal1", x_cd + 6.0, 0.0, x_cd + 12.0, 1.0)
-    label(names["vcas"], "TopMetal1", db.DBox(tab.left, 0.0, tab.right, 0.5))
-
-    # mirror band: R_b over the plane, Q_m on it below the CE, a dummy beside Q_m, R_m between
-    # R_b sits 3.4 um above C_d, so that the f stack's TopMetal1 keeps its space from the top plate.
-    rb = Placed("rppd", {"w": um(RB[0]), "l": um(RB[1]), "b": "0"}, ce_x - 1.8, snap(0.6 + STAGE["cd"] + 3.4))
-    rb_low, rb_high = rb.pins("Metal1")
-    # Q_m is held by its south end, so a larger Q_m grows towards the CE
-    qm_y = snap(rb.box.top + 0.6 + 3.35 + 1.85 * (size["diode_nx"] - 1))
-    qm = npn270(size["diode_nx"], ce_x, qm_y)
-    dummy = npn270(1, snap(ce_x + 10.11), qm_y)
-    tie_npn270(dummy)
-    ce_y = snap(qm_y + 3.35 + 1.0 + 8.9)
-    y_rf = snap(ce_y - 2.775)
-
-    # f: R_b's upper end west to its stack on the west edge
-    y_f = snap(rb_high.center().y)
-    riser(PORT_STACK, half_w, y_f, names["f"])
-    pad = pad_of(PORT_STACK, half_w, y_f, "Metal1")
-    # the exit is widened past R_b's pin on the side away from its body
-    rect("Metal1", pad.right - 0.1, rb_high.bottom, rb_high.left + 0.1, rb_high.top)
-    exit_f = rect("Metal1", pad.right - 0.1, rb_high.bottom, snap(rb_high.left - 0.25), snap(rb_high.top + 1.2))
-    rect("Metal1", rb_high.left - 0.35, rb_high.top - 0.1, rb_high.right, exit_f.top)
-    lead(names["f"], "Metal1", db.DBox(pad.right, exit_f.bottom, exit_f.right, exit_f.top), along="x", over="substrate")
-    label(names["f"], "TopMetal2", db.DBox(0.0, y_f - 2.0, 0.5, y_f + 2.0))
-
-    # Q_m and dummy emitters down to the plane
-    for device in (qm, dummy):
-        rect("Metal2", device.emitter.left, y_plane + 2.0, device.emitter.right, device.emitter.bottom + 0.1)
-
-    # vref: a Metal4 line east of the dummy, from Q_m's level down to iptat on the south edge
-    x_v = snap(dummy.box.right + 1.2)
-    collector = qm.collector
-    rect("Metal1", collector.left, collector.bottom, snap(ce_x + 3.3), collector.top)
-    x_qc = snap(ce_x + 2.8)
-    stack("Metal1", "Metal4", x_qc, qm_y, 2, 3)
-    wire("Metal4", [(x_qc, qm_y), (x_v, qm_y)], 0.8)
-    wire("Metal4", [(x_v, qm_y + 0.4), (x_v, 0.25)], 1.0)
-    label(names["iptat"], "Metal4", rect("Metal4", x_v - 1.0, 0.0, x_v + 1.0, 1.0))
-    cuts("Via3", x_v, y_vref, 2, 2)
-    rect("Metal3", min(straps) - 0.75, y_vref - 0.75, max(straps) + 0.75, y_vref + 0.75)
-    rect("Metal3", min(straps + [x_v]) - 0.75, y_vref - 0.75, max(straps + [x_v]) + 0.75, y_vref + 0.75)
-
-    # R_b's lower end to vref on Metal4
-    x_rb = snap(rb_low.right - 0.4)
-    stack("Metal1", "Metal4", x_rb, rb_low.center().y, 2, 2)
-    wire("Metal4", [(x_rb, rb_low.center().y), (x_v, rb_low.center().y)], 0.6)
-
-    # R_m beside Q_m; Q_m's base reaches it over the device's north end on Metal3
-    rm_w, rm_l = size["rm"]
-    rm = Placed("rppd", {"w": um(rm_w), "l": um(rm_l), "b": "0"}, snap(qm.box.right + 0.6 + 0.2), snap(qm_y - rm_l / 2))
-    rm_low, rm_high = rm.pins("Metal1")
-    base = qm.base
-    y_bm = snap(base.top + 0.9)
-    rect("Metal1", base.left, base.top - 0.1, base.right + 0.2, y_bm + 0.2)
-    stack("Metal1", "Metal3", base.center().x + 0.1, y_bm)
-    x_rm = snap(rm_high.center().x)
-    rect("Metal1", x_rm - 0.2, rm_high.bottom, x_rm + 0.2, y_bm + 0.2)
-    stack("Metal1", "Metal3", x_rm, y_bm)
-    wire("Metal3", [(base.center().x + 0.1, y_bm), (x_rm, y_bm)], 0.4)
-    stack("Metal1", "Metal4", x_rm, rm_low.center().y)
-    wire("Metal4", [(x_rm, rm_low.center().y), (x_v, rm_low.center().y)], 0.6)
-
-    # RF row: b stack, Q_ce, Q_cb, c stack
-    ce = npn270(STAGE["ce_nx"], ce_x, ce_y)
-    cb_y = snap(y_rf + 2.16)
-    cb = npn180(STAGE["cb_nx"], cb_x, cb_y)
-
-    # b: the stack's Metal1 pad against the base bar
-    riser(PORT_STACK, half_w, y_rf, names["b"])
-    pad = pad_of(PORT_STACK, half_w, y_rf, "Metal1")
-    exit_b = rect("Metal1", pad.right - 0.1, ce.base.bottom, ce.base.right, ce.base.top)
-    lead(names["b"], "Metal1", db.DBox(pad.right, ce.base.bottom, ce.base.left, ce.base.top), along="x", over="substrate")
-    label(names["b"], "TopMetal2", db.DBox(0.0, y_rf - 2.0, 0.5, y_rf + 2.0))
-
-    # Q_ce's collector on a Metal1 pad with 90 Via1, Metal2 on to Q_cb's emitter bar
-    collector = ce.collector
-    pad_c = rect("Metal1", collector.left, collector.bottom, snap(cb.base.left - 0.35), ce_y + 0.5)
-    cuts("Via1", snap((collector.right + pad_c.right) / 2), snap(ce_y - 2.775), 9, 10)
-    rect("Metal2", collector.left + 0.05, collector.bottom, snap(cb.emitter.left + 0.3), ce_y + 0.3)
-    rect("Metal2", collector.left + 0.05, cb.emitter.bottom, cb.emitter.left + 0.3, cb.emitter.top)
-
-    # c: Metal1 under the collector bar, east to the stack on the east edge
-    collector = cb.collector
-    x_cs = snap(column - half_w)
-    pad = pad_of(PORT_STACK, x_cs, y_rf, "Metal1")
-    riser(PORT_STACK, x_cs, y_rf, names["c"])
-    under = rect("Metal1", collector.left, snap(pad.bottom + 0.1), collector.right, collector.top)
-    rect("Metal1", collector.right - 0.1, under.bottom, pad.left + 0.1, under.top)
-    lead(names["c"], "Metal1", db.DBox(collector.right, under.bottom, pad.left, under.top), along="x", over="substrate")
-    label(names["c"], "TopMetal2", db.DBox(column - 0.5, y_rf - 2.0, column, y_rf + 2.0))
-
-    # e: emitter bar up past the device, 98 Via1 to a Metal1 pad whose top is the e pin
-    emitter = ce.emitter
-    array_y = snap(emitter.top + 2.1)
-    e_pad = pad_of((("Via1", 14, 7),), ce_x, array_y, "Metal1")
-    cuts("Via1", ce_x, array_y, 14, 7)
-    vias = e_pad.enlarged(-0.05, -0.05)
-    rect("Metal2", emitter.left, emitter.top - 0.1, emitter.right, e_pad.bottom + 0.1)
-    rect("Metal2", e_pad.left, e_pad.bottom, e_pad.right, e_pad.top)
-    lead(names["e"], "Metal2", db.DBox(emitter.left, emitter.top, emitter.right, e_pad.bottom), along="y", over="substrate")
-    lead(names["e"], "Via1", vias, cuts=98)
-    y_e = snap(e_pad.top + 1.0)
-    rect("Metal1", e_pad.left, e_pad.bottom, e_pad.right, y_e)
-    lead(names["e"], "Metal1", db.DBox(e_pad.left, e_pad.top, e_pad.right, y_e), along="y", over="substrate")
-    label(names["e"], "Metal1", db.DBox(e_pad.left, y_e - 0.5, e_pad.right, y_e))
-
-    # R_g above the CB base bar, on a strap as long as the bar
-    base = cb.base
-    rg_w, rg_l = STAGE["rg"]
-    rg = Placed("rsil", {"w": um(rg_w), "l": um(rg_l)}, xc - rg_w / 2, snap(cb.box.top + 0.4 + 0.53))
-    rg_low, rg_high = rg.pins("Metal1")
-    strap = rect("Metal1", base.left, base.bottom, base.right, snap(cb.box.top - 0.2))
-    neck = rect("Metal1", rg_low.left, strap.top - 0.1, rg_low.right, rg_low.top)
-    lead(names["k"], "Metal1", db.DBox(strap.left, base.top, strap.right, strap.top), along="y", over="substrate")
-    lead(names["k"], "Metal1", db.DBox(neck.left, strap.top, neck.right, rg_low.bottom), along="y", over="substrate")
-
-    # plate lead: R_g to one stack from Metal1 to TopMetal1, straight below PLUS
-    y_s = snap(rg.box.top + 0.4 + 2.1)
-    plate_pad = pad_of(PLATE_STACK, xc, y_s, "Metal1")
-    rect("Metal1", rg_high.left, rg_high.bottom, rg_high.right, plate_pad.bottom + 0.1)
-    lead(names["k"], "Metal1", db.DBox(rg_high.left, rg_high.top, rg_high.right, plate_pad.bottom), along="y", over="substrate")
-    riser(PLATE_STACK, xc, y_s, names["k"])
-    top_pad = pad_of(PLATE_STACK, xc, y_s, "TopMetal1")
-
-    # C_cb turned so that PLUS faces south and MINUS north
-    ring_bottom = snap(plate_pad.top + 0.45)
-    ccb = Placed("rfcmim", {"w": um(STAGE["ccb"]), "l": um(STAGE["ccb"]), "wfeed": um(FEED)},
-                 snap(xc + STAGE["ccb"] / 2), snap(ring_bottom + 5.6), 90)
+    # C_cb in the bottom corner, PLUS up and MINUS on the bottom edge as the k port
+    ccb = Placed("rfcmim", {"w": um(ccb_size), "l": um(ccb_size)}, 5.63, ccb_size + 5.63, 270)
     plus = ccb.pins("TopMetal1")[0]
     minus = ccb.pins("Metal5")[0]
-    ring = ccb.box
-    rect("TopMetal1", top_pad.left, top_pad.bottom, top_pad.right, plus.top)
-    lead(names["k"], "TopMetal1", db.DBox(top_pad.left, top_pad.top, top_pad.right, plus.bottom), along="y", over="substrate")
+    ring_top = ccb.box.top
+    label(names["k"], "Metal5", minus)
 
-    # k: MINUS down to Metal1 through 126 cuts a level, the stack's Metal1 pad is the pin
-    y_k = snap(ring.top + 0.6 + 2.1)
-    ground_pad = pad_of(GROUND_STACK, xc, y_k, "Metal1")
-    rect("Metal5", minus.left, minus.bottom, minus.right, y_k)
-    lead(names["k"], "Metal5", db.DBox(minus.left, minus.top, minus.right, pad_of(GROUND_STACK, xc, y_k, "Metal5").bottom),
+    # plate lead, one stack from Metal1 to TopMetal1 straight above PLUS
+    x_s = snap(plus.center().x)
+    y_s = snap(ring_top + 0.4 + 2.065)
+    outlines = [cuts(name, x_s, y_s, 14, 9) for name in ("Via1", "Via2", "Via3", "Via4")]
+    outlines.append(cuts("TopVia1", x_s, y_s, 7, 5))
+    footprint = db.DBox(min(box.left for box in outlines), min(box.bottom for box in outlines),
+                        max(box.right for box in outlines), max(box.top for box in outlines))
+    for name, count in (("Via1", 126), ("Via2", 126), ("Via3", 126), ("Via4", 126), ("TopVia1", 35)):
+        lead(names["k"], name, footprint, cuts=count)
+    plate = outlines[-1]
+    rect("TopMetal1", plate.left - 0.42, plus.bottom, plate.right + 0.42, plate.top + 0.42)
+    lead(names["k"], "TopMetal1", db.DBox(plate.left - 0.42, plus.top, plate.right + 0.42, plate.bottom),
          along="y", over="substrate")
-    riser(GROUND_STACK, xc, y_k, names["k"])
-    y_north = snap(ground_pad.top)
-    label(names["k"], "Metal1", db.DBox(ground_pad.left, y_north - 0.5, ground_pad.right, y_north))
+    pad_top = snap(outlines[0].top + 0.05)
+    pad_right = snap(outlines[0].right + 0.05)
 
-    # quiet gnd pin on the ring beside k
-    tab = rect("Metal1", ground_pad.right + 0.7, ring.top - 1.5, ground_pad.right + 2.7, y_north)
-    label("gnd", "Metal1", db.DBox(tab.left, y_north - 0.5, tab.right, y_north))
+    # R_g on the stack's Metal1, under Q_cb's base
+    rg_w, rg_l = STAGE["rg"]
+    rg = Placed("rsil", {"w": um(rg_w), "l": um(rg_l)}, x_s - rg_w / 2, pad_top + 0.6)
+    rg_low, rg_high = rg.pins("Metal1")
+    rect("Metal1", rg_low.left, pad_top - 0.1, rg_low.right, rg_low.top)
+    lead(names["k"], "Metal1", db.DBox(rg_low.left, pad_top, rg_low.right, rg_low.bottom), along="y", over="substrate")
 
-    # R_d west of the plate stack, its far end up to TopMetal1 and down to C_d's top plate
+    # Q_cb, its base down to R_g on a strap as wide as the base bar, its collector out to the left edge
+    y_cb = snap(rg.box.top + 0.4 + 3.33)
+    cb = npn(STAGE["cb_nx"], 3.35, y_cb)
+    neck = rect("Metal1", rg_high.left, rg_high.bottom, rg_high.right, rg_high.top + 0.3)
+    strap = rect("Metal1", cb.base.left, neck.top, max(cb.base.right, neck.right), cb.base.top)
+    lead(names["k"], "Metal1", db.DBox(neck.left, rg_high.top, neck.right, neck.top), along="y", over="substrate")
+    lead(names["k"], "Metal1", db.DBox(strap.left, strap.bottom, strap.right, cb.base.bottom), along="y", over="substrate")
+    collector = cb.collector
+    rect("Metal1", collector.left, collector.bottom, collector.right, collector.bottom + 2.0)
+    exit_c = rect("Metal1", 0.0, collector.bottom, collector.left, collector.bottom + 2.0)
+    lead(names["c"], "Metal1", exit_c, along="x", over="substrate")
+    label(names["c"], "Metal1", db.DBox(0.0, exit_c.bottom, 0.5, exit_c.top))
+
+    # Q_ce turned over, its base towards the top edge
+    y_ce = snap(y_cb + 8.56)
+    ce = npn(STAGE["ce_nx"], 8.9, y_ce, 180)
+    top_edge = snap(ce.box.top)
+
+    # Q_ce's collector on a Metal1 pad with 90 Via1, then Metal2 down to Q_cb's emitter
+    collector = ce.collector
+    rect("Metal1", collector.left, collector.bottom - 2.74, collector.right, collector.top)
+    cuts("Via1", collector.center().x, collector.bottom - 1.395, 15, 6)
+    rect("Metal2", cb.bar.left, cb.bar.bottom, cb.bar.right, collector.bottom)
+
+    # emitter pad over the base, 90 Via2, Metal3 to the top edge
+    bar = ce.bar
+    rect("Metal2", bar.left, bar.bottom, bar.right, bar.top + 0.715)
+    vias = cuts("Via2", bar.center().x, snap(bar.bottom + (bar.height() + 0.715) / 2), 18, 5)
+    lead(names["e"], "Via2", vias, cuts=90)
+    rect("Metal3", bar.left, bar.bottom, bar.right, top_edge)
+    lead(names["e"], "Metal3", db.DBox(bar.left, vias.top + 0.05, bar.right, top_edge), along="y", over="substrate")
+    label(names["e"], "Metal3", db.DBox(bar.left, top_edge - 0.5, bar.right, top_edge))
+
+    # base out to the left edge, clear of the end of the collector bar
+    base = ce.base
+    exit_b = rect("Metal1", 0.0, y_ce - 0.8, base.left, base.top)
+    lead(names["b"], "Metal1", exit_b, along="x", over="substrate")
+    label(names["b"], "Metal1", db.DBox(0.0, exit_b.bottom, 0.5, exit_b.top))
+
+    # Mirror diode beside Q_ce in the same orientation, then a dummy. Both emitters drop on Metal2
+    # to the plane, whose top edge is the row's foot.
+    qm = npn(size["diode_nx"], snap(ce.box.right + 1.0 + 3.35), y_ce, 180)
+    dummy = dummy_npn(1, snap(qm.box.right + 1.0 + 3.35), y_ce, 180)
+    floor = snap(qm.box.bottom)
+    rect("Metal2", qm.bar.left, floor, qm.bar.right, qm.bar.top)
+    rect("Metal2", dummy.bar.left, floor, dummy.bar.right, dummy.bar.top)
+
+    # Q_m's base and collector out past the dummy on Metal3
+    hop = snap(qm.box.right + 0.5)
+    y_bm = snap(qm.base.top + 1.1)
+    y_ref = snap(qm.collector.bottom - 1.35)
+    rect("Metal1", qm.base.right - 0.2, qm.base.bottom, hop + 0.15, qm.base.top)
+    rect("Metal1", hop - 0.15, qm.base.bottom, hop + 0.15, y_bm + 0.2)
+    stack("Metal1", "Metal3", hop, y_bm)
+    rect("Metal1", qm.collector.right - 0.2, qm.collector.bottom, hop + 0.35, qm.collector.top)
+    rect("Metal1", hop - 0.35, y_ref - 0.6, hop + 0.35, qm.collector.top)
+    cuts("Via1", hop, y_ref, 2, 3)
+    cuts("Via2", hop, y_ref, 2, 3)
+
+    # R_m from Q_m's base to vref
+    rm_w, rm_l = size["rm"]
+    rm = Placed("rppd", {"w": um(rm_w), "l": um(rm_l), "b": "0"}, dummy.box.right + 1.0, y_bm - 0.65 - rm_l - 0.28)
+    rm_low, rm_high = rm.pins("Metal1")
+    x_rm = snap(rm_low.center().x)
+    rect("Metal1", x_rm - 0.2, rm_high.bottom, x_rm + 0.2, y_bm + 0.2)
+    stack("Metal1", "Metal3", x_rm, y_bm)
+    wire("Metal3", [(hop, y_bm), (x_rm, y_bm)], 0.4)
+    stack("Metal1", "Metal4", x_rm, rm_low.center().y)
+
+    # R_b from vref to f, whose strip meets the top edge
+    rb = Placed("rppd", {"w": um(RB[0]), "l": um(RB[1]), "b": "0"}, rm.box.right + 1.0, top_edge - 1.5 - RB[1] - 0.43)
+    rb_low, rb_high = rb.pins("Metal1")
+    exit_f = rect("Metal1", rb_high.left, rb_high.top, rb_high.right, top_edge)
+    lead(names["f"], "Metal1", exit_f, along="y", over="substrate")
+    label(names["f"], "Metal1", db.DBox(exit_f.left, top_edge - 0.5, exit_f.right, top_edge))
+    x_rb = snap(rb_low.center().x)
+    stack("Metal1", "Metal4", x_rb, rb_low.center().y)
+
+    # The reference enters at one node, where the DAC bus and Q_m's collector feed part. R_m and
+    # R_b reach that node on their own Metal4 line, which carries base current only, so the drop
+    # along Q_m's feed does not shift the mirror.
+    x_vref = snap(rb.box.right + 1.0)
+    wire("Metal3", [(hop, y_ref), (x_vref, y_ref)], 1.0)
+    cuts("Via3", x_vref, y_ref, 3, 3)
+    wire("Metal4", [(x_vref, y_ref), (x_vref, 0.75)], 1.5)
+    cuts("Via3", x_vref, y_vref, 3, 3)
+    wire("Metal4", [(x_rm, rm_low.center().y), (x_rb, rm_low.center().y), (x_rb, y_vref), (x_vref, y_vref)], 0.6)
+    label(names["iptat"], "Metal4", db.DBox(x_vref - 0.75, 0.0, x_vref + 0.75, 0.5))
+
+    # R_d from g, the stack's Metal1, to C_d's plate
     rd_w, rd_l = STAGE["rd"]
-    rd = Placed("rsil", {"w": um(rd_w), "l": um(rd_l)}, snap(plate_pad.left - 0.6 - 0.53 - 0.18), snap(y_s - rd_w / 2), 90)
-    rd_west, rd_east = sorted(rd.pins("Metal1"), key=lambda box: box.left)
-    rect("Metal1", rd_east.left, rd_east.bottom, plate_pad.left + 0.1, rd_east.top)
-    x_vcas = snap(rd_west.center().x)
-    stack("Metal1", "TopMetal1", x_vcas, snap(rd_west.center().y), 2, 2)
-    rect("TopMetal1", x_vcas - 1.0, 34.0, x_vcas + 1.0, snap(rd_west.center().y + 0.8))
+    rd = Placed("rsil", {"w": um(rd_w), "l": um(rd_l)}, pad_right + 0.6 + rd_l + 0.33, y_s - rd_w / 2, 90)
+    rd_left, rd_right = sorted(rd.pins("Metal1"), key=lambda box: box.left)
+    rect("Metal1", x_s, rd_left.bottom, rd_left.right, rd_left.top)
+    x_vcas = snap(rd_right.right + 0.8)
+    rect("Metal1", rd_right.left, rd_right.bottom, x_vcas, rd_right.top)
+    for name in ("Via1", "Via2", "Via3", "Via4"):
+        cuts(name, x_vcas, y_s, 3, 4)
+    cuts("TopVia1", x_vcas, y_s, 2, 2)
 
-    # C_d's ground up to the C_cb plate on Metal5, clear of the plate stack
-    x_kd = snap(plate_pad.left - 1.2)
-    rect("Metal5", x_kd - 0.75, 34.0, x_kd + 0.75, snap(ring_bottom + 5.6 + 0.2))
+    # C_d beside C_cb on the bottom edge; its ground joins C_cb's across the ring on Metal5
+    cd_size = STAGE["cd"]
+    side = ccb_side(ccb_size)
+    if side < ccb.box.right or side < x_vcas + 1.88:
+        raise ValueError(f"C_cb column edge {side} leaves no room for the ring or the vcas stack")
+    x_cd = snap(side + 1.6)
+    Placed("cmim", {"w": um(cd_size), "l": um(cd_size)}, x_cd, 0.6)
+    ground = ccb.boxes("Metal5")[0]
+    rect("Metal5", ground.right - 0.5, ground.bottom, x_cd, ground.top)
+    tab = rect("TopMetal1", x_cd + cd_size / 2 - 3.0, 0.0, x_cd + cd_size / 2 + 3.0, 1.0)
+    label(names["vcas"], "TopMetal1", db.DBox(tab.left, 0.0, tab.right, 0.5))
 
-    # load: l stack on the north edge east of the ring, R_c below it, vcc beside
-    x_l = snap(column + 1.0 + half_w)
-    y_l = snap(y_north - half_h)
-    riser(PORT_STACK, x_l, y_l, names["l"])
-    label(names["l"], "TopMetal2", db.DBox(x_l - 2.0, y_north - 0.5, x_l + 2.0, y_north))
-    rc_w, rc_l = RC
-    rc = Placed("rsil", {"w": um(rc_w), "l": um(rc_l)}, snap(x_l + 2.6), snap(y_l - half_h - 0.6 - rc_w - 0.18), 90)
-    rc_west, rc_east = sorted(rc.pins("Metal1"), key=lambda box: box.left)
-    l_pad = pad_of(PORT_STACK, x_l, y_l, "Metal1")
-    exit_l = rect("Metal1", snap(l_pad.left - 0.2), rc_west.bottom, rc_west.right, l_pad.bottom + 0.1)
-    lead(names["l"], "Metal1", db.DBox(exit_l.left, rc_west.top, exit_l.right, l_pad.bottom), along="y", over="substrate")
-    x_vcc = snap(l_pad.right + 4.0)
-    rect("Metal1", rc_east.left, rc_east.bottom, x_vcc + 1.0, rc_east.top)
-    rect("Metal1", x_vcc - 1.0, rc_east.bottom, x_vcc + 1.0, y_north)
-    label("vcc", "Metal1", db.DBox(x_vcc - 1.0, y_north - 0.5, x_vcc + 1.0, y_north))
-    pins_end = 3.5 + 4.5 * 2 + 1.5
-    return {"west": x0 - pins_end if dac_west else 0.0,
-            "east": max(x_vcc + 1.0, right + pins_end if not dac_west else 0.0), "y_rf": y_rf, "north": y_north}
+    rect("TopMetal1", x_vcas - 1.0, y_s - 1.0, x_cd + 1.0, y_s + 1.0)
 
-
-def column_places():
-    """x of Q_ce, Q_cb and C_cb's centre line, and the RF column's width. Q_ce's base faces the b
-    stack, whose pad reaches 1.48 um into the device's margin; C_cb's ring keeps east of the e pin."""
-    port = pad_of(PORT_STACK, 0.0, 0.0, "TopMetal2")
-    ce_x = snap(port.width() + 1.48)
-    cb_x = snap(ce_x + 3.78 + 1.0 + 8.9)
-    xc = snap(ce_x + 13.0)
-    ring_half = STAGE["ccb"] / 2 + 5.63
-    return ce_x, cb_x, xc, snap(max(cb_x + 0.975 + 0.35 + port.width(), xc + ring_half + 0.6))
+    # quiet ground under C_d, on the C_cb ring and under the CE row
+    plane(side - 0.75, 0.0, plane_right, floor)
+    plane(snap(pad_right + 0.8), snap(y_s + 1.5), side - 0.75, floor)
+    label("gnd", "Metal2", db.DBox(side, 0.0, side + 2.0, 0.5))
+    return top_edge, x_vref
 
 
-def column_width():
-    return column_places()[3]
-
-
-def dac_pitch(mirror):
-    size = MIRROR[mirror]
-    switch_width = layout.create_cell("nmos", "SG13_dev", switch_params(*size["switch"])).dbbox().width()
-    return snap(max(6.7 + 1.85 * (size["unit_nx"] - 1), switch_width + 2.2 + size["bleed"][0] + 1.0, size["unit_r"][0] + 2.0) + 1.0)
+#---------------------------------------------------------------
+# load resistors and vcc
+#---------------------------------------------------------------
+def loads(x_mid, top_edge):
+    """R_c1 and R_c2 on the top edge with vcc between them."""
+    width, length = RC
+    y = top_edge - 1.0 - length - 0.33
+    rc1 = Placed("rsil", {"w": um(width), "l": um(length)}, x_mid - 2.0 - width - 0.18, y)
+    rc2 = Placed("rsil", {"w": um(width), "l": um(length)}, x_mid + 2.0 + 0.18, y)
+    for name, resistor in (("l1", rc1), ("l2", rc2)):
+        _, upper = resistor.pins("Metal1")
+        exit_l = rect("Metal1", upper.left, upper.top, upper.right, top_edge)
+        lead(name, "Metal1", exit_l, along="y", over="substrate")
+        label(name, "Metal1", db.DBox(exit_l.left, top_edge - 0.5, exit_l.right, top_edge))
+    low1, low2 = rc1.pins("Metal1")[0], rc2.pins("Metal1")[0]
+    rect("Metal1", low1.left, low1.bottom - 2.0, low2.right, low1.top)
+    rect("Metal1", x_mid - 1.2, low1.bottom - 2.0, x_mid + 1.2, top_edge)
+    label("vcc", "Metal1", db.DBox(x_mid - 1.2, top_edge - 0.5, x_mid + 1.2, top_edge))
 
 
 #---------------------------------------------------------------
 # floorplan
 #---------------------------------------------------------------
-GAP = 50.0                             # open channel between the islands, for C_is, TL_IS and TL_F3
-
-
 def row_levels(mirror, y_switch):
     """Heights of a DAC row: resistors, transistors and vref bus."""
     size = MIRROR[mirror]
@@ -650,37 +530,78 @@ def row_levels(mirror, y_switch):
     return y_res, y_npn, snap(y_npn + 4.5)
 
 
+def port_pad(net, x):
+    """A TopMetal2 port on the bottom edge over a Metal4 drop ending at y = 1."""
+    stack("Metal4", "TopMetal2", x, 1.0)
+    label(net, "TopMetal2", rect("TopMetal2", x - 1.0, 0.0, x + 1.0, 2.0))
+
+
 def build():
     global frame
-    names = {1: {"b": "b1", "e": "e1", "c": "c2", "f": "f1", "k": "k2", "l": "l1", "vcas": "vcas1", "iptat": "iptat1"},
-             3: {"b": "b3", "e": "e3", "c": "c4", "f": "f3", "k": "k4", "l": "l2", "vcas": "vcas2", "iptat": "iptat2"}}
+    bus = {2: 3.5, 1: 4.5, 0: 5.5}
+    y_tap, y_switch, y_floor = 7.0, 9.0, 3.0
+    names = {1: {"b": "b1", "e": "e1", "c": "c2", "f": "f1", "k": "k2", "vcas": "vcas1", "iptat": "iptat1"},
+             3: {"b": "b3", "e": "e3", "c": "c4", "f": "f3", "k": "k4", "vcas": "vcas2", "iptat": "iptat2"}}
 
-    # stage 1 with its DAC row running west, placed so that the core starts at x = 0
-    shift = snap(sum(MIRROR[1]["units"]) * dac_pitch(1) + 2 * dac_pitch(1) - column_width() + 3.5 + 4.5 * 2 + 1.5)
-    frame = db.DCplxTrans(shift, 0.0)
-    first = island(1, names[1], True)
+    # a stage reaches from the left edge to the right of C_d's bottom plate
+    reach = snap(ccb_side(STAGE["ccb"]) + 1.0 + STAGE["cd"] + 1.2)
+    x0 = {1: snap(reach + 1.5)}
+    right = {}
+    straps, gates = {}, []
+    for mirror in (1, 3):
+        right[mirror], straps[mirror], found = dac_row(mirror, x0[mirror], y_switch, bus, y_tap, y_floor)
+        gates += found
+        if mirror == 1:
+            x0[3] = snap(right[1] + 16.0)
+    width = snap(right[3] + 1.5 + reach)
 
-    # stage 2 across the gap, its DAC row running east
-    frame = db.DCplxTrans(snap(shift + first["east"] + GAP), 0.0)
-    island(3, names[3], False)
-    frame = db.DCplxTrans()
+    # stages, stage 3 mirrored onto the right edge
+    x_vref = {}
+    for mirror, flip in ((1, db.DCplxTrans()), (3, db.DCplxTrans(1, 180, True, width, 0))):
+        y_vref = row_levels(mirror, y_switch)[2]
+        frame = flip
+        top_edge, x_local = stage(mirror, names[mirror], y_vref, x0[1] - 0.8)
+        frame = db.DCplxTrans()
+        x_vref[mirror] = (flip * db.DPoint(x_local, 0)).x
+
+    # vref buses
+    for mirror in (1, 3):
+        y_vref = row_levels(mirror, y_switch)[2]
+        reach_x = straps[mirror] + [x_vref[mirror]]
+        rect("Metal3", min(reach_x) - 0.75, y_vref - 0.75, max(reach_x) + 0.75, y_vref + 0.75)
+
+    # ground between the rows: substrate tie, Metal1 up to it, Metal2 under the code buses
+    Placed("ptap1", {"w": um(snap(right[3] - x0[1] + 1.0)), "l": "1u"}, x0[1] - 0.5, y_tap - 0.5)
+    plane(x0[1] - 1.0, 0.0, width - x0[1] + 1.0, y_floor)
+    rect("Metal1", x0[1] - 1.0, 0.0, width - x0[1] + 1.0, y_tap + 0.5)
+    label("gnd", "Metal2", db.DBox(width / 2 - 1.0, 0.0, width / 2 + 1.0, 0.5))
+
+    # code buses, their ports in the gap between the rows
+    for bit, y in bus.items():
+        x = snap(right[1] + 3.5 + 4.5 * (2 - bit))
+        rect("Metal3", min(gates) - 0.35, y - 0.25, max(gates) + 0.35, y + 0.25)
+        stack("Metal3", "Metal4", x, y)
+        wire("Metal4", [(x, y), (x, 1.0)], 0.6)
+        port_pad(f"trim{bit}", x)
+
+    loads(snap(width / 2), top_edge)
 
 
 def write_table(path):
     """The drawn-lead table, one table a branch, in core coordinates."""
     about = {
-        "e1": "stage 1 CE emitter: the emitter bar up past the device, 98 Via1, Metal1 to the north edge",
-        "e3": "stage 2 CE emitter: the emitter bar up past the device, 98 Via1, Metal1 to the north edge",
-        "b1": "stage 1 CE base: Metal1 from the base bar to the stack, Metal1 to TopMetal2 on the west edge",
-        "b3": "stage 2 CE base: Metal1 from the base bar to the stack, Metal1 to TopMetal2 on the west edge",
-        "c2": "stage 1 CB collector: Metal1 under the collector bar to the stack, Metal1 to TopMetal2 on the east edge",
-        "c4": "stage 2 CB collector: Metal1 under the collector bar to the stack, Metal1 to TopMetal2 on the east edge",
-        "f1": "stage 1 feed end: Metal1 from R_b1 to the stack, Metal1 to TopMetal2 on the west edge",
-        "f3": "stage 2 feed end: Metal1 from R_b3 to the stack, Metal1 to TopMetal2 on the west edge",
-        "l1": "stage 1 load end: Metal1 from R_c1 up to the stack, Metal1 to TopMetal2 on the north edge",
-        "l2": "stage 2 load end: Metal1 from R_c2 up to the stack, Metal1 to TopMetal2 on the north edge",
-        "k2": "stage 1 C_cb branch: Q_cb base to R_g on Metal1, R_g to PLUS through one stack, MINUS down to Metal1 on the north edge",
-        "k4": "stage 2 C_cb branch: Q_cb base to R_g on Metal1, R_g to PLUS through one stack, MINUS down to Metal1 on the north edge",
+        "e1": "stage 1 CE emitter: 90 Via2 on the emitter pad, Metal3 to the top edge",
+        "e3": "stage 2 CE emitter: 90 Via2 on the emitter pad, Metal3 to the top edge",
+        "b1": "stage 1 CE base: Metal1 from the base bar to the left edge",
+        "b3": "stage 2 CE base: Metal1 from the base bar to the right edge",
+        "c2": "stage 1 CB collector: Metal1 from the collector pad to the left edge",
+        "c4": "stage 2 CB collector: Metal1 from the collector pad to the right edge",
+        "f1": "stage 1 feed end: Metal1 from R_b1 to the top edge",
+        "f3": "stage 2 feed end: Metal1 from R_b3 to the top edge",
+        "l1": "stage 1 load end: Metal1 from R_c1 to the top edge",
+        "l2": "stage 2 load end: Metal1 from R_c2 to the top edge",
+        "k2": "stage 1 C_cb branch: Q_cb base to R_g on Metal1, R_g to PLUS through one stack; MINUS is the port pin",
+        "k4": "stage 2 C_cb branch: Q_cb base to R_g on Metal1, R_g to PLUS through one stack; MINUS is the port pin",
     }
     lines = ["#" + "-" * 63, "# lna122_leads.toml    drawn leads of the core's RF branches", "#" + "-" * 63,
              "# Written by layout/lna122_core.py (klayout -zz -r layout/lna122_core.py -rd table=PATH).",
