@@ -27,6 +27,11 @@ layout:
 	mkdir -p $(dir $(GDS))
 	$(KLAYOUT) -zz -r layout/lna122_core.py -rd gds=$(GDS)
 
+# the drawn LNA round the core with its pads, its junctions' lead table and its picture
+layout-lna122: venv layout
+	$(PY) layout/lna122.py --core $(GDS) --out build/gds/lna122.gds --table layout/lna122_leads_top.toml
+	$(KLAYOUT) -zz -r layout/lna122_png.py -rd gds=build/gds/lna122.gds -rd png=doc/lna122_layout.png
+
 layout-png: layout
 	$(KLAYOUT) -zz -r layout/lna122_core_png.py -rd gds=$(GDS) -rd png=doc/lna122_core_layout.png
 
