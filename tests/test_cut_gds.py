@@ -64,23 +64,21 @@ def line_metal(layout, cell):
 class Nets:
     """Connectivity of the flattened cell through its metals and vias, every device open.
 
-    Metal1 is taken without its slits, and every shape inside a removed region is left out."""
+    Metal1 is taken without its slits. The shapes of the skipped cells are left out, and only
+    theirs, so metal drawn under a line stays."""
 
-    def __init__(self, layout, top, removed=()):
+    def __init__(self, layout, top, skip=()):
         flat = db.Layout()
         flat.dbu = layout.dbu
         cell = flat.create_cell("flat")
-        cut = db.Region()
-        for region, number in removed:
-            cut += region
         self.index = {}
         for name, number in CONDUCTORS:
-            region = db.Region(top.begin_shapes_rec(layout.layer(number, 0)))
+            shapes = top.begin_shapes_rec(layout.layer(number, 0))
+            if skip:
+                shapes.unselect_cells([c.cell_index() for c in skip])
+            region = db.Region(shapes)
             if name == "Metal1":
                 region -= db.Region(top.begin_shapes_rec(layout.layer(*SLIT)))
-            for piece, layer_number in removed:
-                if layer_number == number:
-                    region -= piece
             target = flat.layer(number, 0)
             cell.shapes(target).insert(region)
             self.index[name] = target
@@ -135,8 +133,7 @@ def test_cut_line_splits_its_ends(gds, name):
     region = region.transformed(trans.to_itrans(layout.dbu)) if not trans.is_unity() else region
     ends = line_ends(layout, cell, trans)
     assert sorted(ends) == ["a", "b"], f"{name}: end tags {sorted(ends)}"
-    number = dict(CONDUCTORS)[metal]
-    nets = Nets(layout, top, removed=[(region, number)])
+    nets = Nets(layout, top, skip=[cell])
     found = {}
     for tag, point in ends.items():
         probe = outside(region, point, layout.dbu)

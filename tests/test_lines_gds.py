@@ -31,11 +31,7 @@ def gds():
 def open_lines(gds):
     """Connectivity with every line taken out, so a line's end meets only what it lands on."""
     layout, top = gds
-    removed = []
-    for name, (cell, trans) in line_cells(layout, top).items():
-        metal, region = line_metal(layout, cell)
-        removed.append((region, dict(CONDUCTORS)[metal]))
-    return Nets(layout, top, removed)
+    return Nets(layout, top, skip=[cell for cell, _ in line_cells(layout, top).values()])
 
 
 def width_of(region, dbu):
