@@ -265,13 +265,12 @@ def switch(width, length, fingers, x, y, dummy):
 
 def dac_row(mirror, x0, y_switch, trim_buses, y_tap, y_floor):
     """One mirror's DAC units between two dummies, grounded down to the plane's Metal2 at y_floor:
-    (right end, strap x of each unit, gate x of each unit, slot pitch)."""
+    (right end, strap x of each unit, gate x of each unit)."""
     size = MIRROR[mirror]
     unit_nx, (r_width, r_length), (s_width, s_length, fingers) = size["unit_nx"], size["unit_r"], size["switch"]
-    npn_width = 6.7 + 1.85 * (unit_nx - 1)
     switch_width = layout.create_cell("nmos", "SG13_dev", switch_params(s_width, s_length, fingers)).dbbox().width()
     b_width, b_length = size["bleed"]
-    pitch = snap(max(npn_width, switch_width + 2.2 + b_width + 1.0, r_width + 2.0) + 1.0)
+    pitch = dac_pitch(mirror)
     order = [None] + bit_order(size["units"]) + [None]
     y_res, y_npn, y_vref = row_levels(mirror, y_switch)
     straps, gates = [], []
@@ -325,7 +324,7 @@ def dac_row(mirror, x0, y_switch, trim_buses, y_tap, y_floor):
 
     right = x0 + len(order) * pitch
     rect("Metal2", x0 + 0.2, y_switch + 0.11, right, y_switch + 0.91)
-    return right, straps, gates, pitch
+    return right, straps, gates
 
 
 #---------------------------------------------------------------
@@ -408,7 +407,7 @@ def island(mirror, names, dac_west):
     pitch = dac_pitch(mirror)
     slots = sum(size["units"]) + 2
     x0 = snap(column - slots * pitch) if dac_west else 0.0
-    right, straps, gates, _ = dac_row(mirror, x0, y_switch, bus, y_tap, y_floor)
+    right, straps, gates = dac_row(mirror, x0, y_switch, bus, y_tap, y_floor)
     end_dummy = snap((right - pitch if dac_west else x0) + 3.35)
     Placed("ptap1", {"w": um(snap(right - x0 + 1.0)), "l": "1u"}, x0 - 0.5, y_tap - 0.5)
     plane(x0 - 1.0, 0.0, right + 1.0, y_floor)
@@ -420,7 +419,7 @@ def island(mirror, names, dac_west):
         x = snap(x0 - 3.5 - 4.5 * bit) if dac_west else snap(right + 3.5 + 4.5 * bit)
         rect("Metal3", min(gates + [x]) - 0.35, y - 0.25, max(gates + [x]) + 0.35, y + 0.25)
         stack("Metal3", "Metal4", x, y)
-        wire("Metal4", [(x, y), (x, 0.25)], 0.6)
+        wire("Metal4", [(x, y), (x, 0.3)], 0.6)
         label(f"trim{bit}", "Metal4", rect("Metal4", x - 1.0, 0.0, x + 1.0, 1.0))
 
     # quiet plane over the row, tied down through the end dummy at the column
@@ -469,10 +468,9 @@ def island(mirror, names, dac_west):
     x_qc = snap(ce_x + 2.8)
     stack("Metal1", "Metal4", x_qc, qm_y, 2, 3)
     wire("Metal4", [(x_qc, qm_y), (x_v, qm_y)], 0.8)
-    wire("Metal4", [(x_v, qm_y + 0.4), (x_v, 0.25)], 1.0)
+    wire("Metal4", [(x_v, qm_y + 0.4), (x_v, 0.5)], 1.0)
     label(names["iptat"], "Metal4", rect("Metal4", x_v - 1.0, 0.0, x_v + 1.0, 1.0))
     cuts("Via3", x_v, y_vref, 2, 2)
-    rect("Metal3", min(straps) - 0.75, y_vref - 0.75, max(straps) + 0.75, y_vref + 0.75)
     rect("Metal3", min(straps + [x_v]) - 0.75, y_vref - 0.75, max(straps + [x_v]) + 0.75, y_vref + 0.75)
 
     # R_b's lower end to vref on Metal4
