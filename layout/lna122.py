@@ -634,7 +634,7 @@ class Builder:
         """The Metal1 finger from a k pin north to the plane, in its own cell so that the cut test
         can take it out."""
         cell = self.layout.create_cell(f"lna122_{name}")
-        box = db.DBox(pin_box.left, pin_box.bottom, pin_box.right, pin_box.top + ISLAND_CLEAR + PIN_CLEAR)
+        box = db.DBox(pin_box.left, pin_box.top, pin_box.right, pin_box.top + ISLAND_CLEAR + PIN_CLEAR)
         cell.shapes(self.draw.layer("Metal1")).insert(box)
         for tag, y in (("a", pin_box.top), ("b", box.top)):
             cell.shapes(self.draw.layer("TEXT")).insert(db.DText(tag, box.center().x, y))
@@ -818,7 +818,7 @@ def build(core_gds):
         draw.strip(branch, "TopMetal2", stub, "x")
         draw.leads[branch]["about"] = f"{fname} to C_{fname}'s plate: TopMetal2 stub, TopVia2, TopMetal1 down"
         draw.stack("TopMetal1", "TopMetal2", dbox(stub.left, stub.bottom, stub.left + WIRE + 1.0, stub.top), branch=branch)
-        wire = dbox(x_wire - WIRE / 2, land.top, x_wire + WIRE / 2, stub.top)
+        wire = dbox(x_wire - WIRE / 2, land.top, x_wire + WIRE / 2, stub.bottom)
         draw.strip(branch, "TopMetal1", wire, "y")
 
         # line: down from the junction, west on a jog, down, east under C_f, up into the landing
@@ -875,6 +875,8 @@ def build(core_gds):
         return [(x_l1, y_rf + landing_h / 2), (x_l1, y_cl), (land_l1.right, y_cl)]
 
     b.line("XTl1", route_l1)
+    # C_l1 sits where the netlist length puts it; its lowest seat gives the shortest route
+    b.routes["XTl1"]["route_um"] = (y_cl_low - y_rf - landing_h / 2) + horizontal
 
     # ------------------------------------------------------------- output: C_out, TL_OUT, TL_L2, C_l2
     c4 = b.pin("c4")
@@ -901,13 +903,21 @@ def build(core_gds):
     y_out_top = snap(isle3.bottom - OUT_DROP)
     x_out_west_max = snap(isle3.left + 2 * b.pitch("XTout"))
 
-    def route_out(t):
-        x_west = x_cout - t
-        y_low = y_out_top - b.pitch("XTout")
-        return [(x_cout, land_nout.bottom), (x_cout, y_out_top), (x_west, y_out_top), (x_west, y_low),
-                (x_out_up, y_low), (x_out_up, y_out_in), (pad_out.left, y_out_in)]
+    y_out_low = y_out_top - b.pitch("XTout")
+    y_out_first = snap(land_nout.bottom - BEND_ROOM - w("XTout") / 2)
+    drop = y_out_first - y_out_low
 
-    b.line("XTout", route_out, (0.0, x_cout - x_out_west_max))
+    # first deeper under C_out, then the fold reaches west under island 2
+    def route_out(t):
+        tail = [(x_out_up, y_out_in), (pad_out.left, y_out_in)]
+        if t <= drop:
+            y = y_out_first - t
+            return [(x_cout, land_nout.bottom), (x_cout, y), (x_out_up, y)] + tail
+        x_west = x_cout - (t - drop)
+        return [(x_cout, land_nout.bottom), (x_cout, y_out_top), (x_west, y_out_top), (x_west, y_out_low),
+                (x_out_up, y_out_low)] + tail
+
+    b.line("XTout", route_out, (0.0, drop + x_cout - x_out_west_max))
 
     l2 = b.pin("l2")
     y_cl2 = snap(top + CAP_CLEAR + LAND / 2)
@@ -1046,10 +1056,10 @@ def l_wire(branch, b, pin, land):
     """TopMetal1 from a load short's landing down to the l pin, TopVia2 onto the pin's TopMetal2."""
     draw = b.draw
     x = pin.center().x
-    stub = dbox(x - 2.0, pin.bottom, x + 2.0, pin.top + ISLAND_CLEAR + 2.0)
+    stub = dbox(x - LAND / 2, pin.bottom, x + LAND / 2, pin.top + ISLAND_CLEAR + 2.0)
     draw.strip(branch, "TopMetal2", stub, "y")
     draw.leads[branch]["about"] = f"{branch} to C_{branch}'s plate: TopMetal2 stub, TopVia2, TopMetal1 up"
-    via = dbox(x - 2.0, pin.top + ISLAND_CLEAR - 1.0, x + 2.0, stub.top)
+    via = dbox(x - LAND / 2, pin.top + ISLAND_CLEAR - 1.0, x + LAND / 2, stub.top)
     draw.stack("TopMetal1", "TopMetal2", via, branch=branch)
     if land.bottom > via.top:
         draw.strip(branch, "TopMetal1", dbox(x - WIRE / 2, via.top, x + WIRE / 2, land.bottom), "y")
@@ -1102,7 +1112,7 @@ def supply(b, x_start, y_row, top, x_end):
         draw.stack("Metal1", "Metal5", foot)
         draw.rect("Metal5", x - 0.6, y_bank - 5.6, x + entry["w"] + 0.6, y_bank)
         if k:
-            draw.rect("TopMetal1", x - 10.0, y_bank + side / 2 - 4.0, x + 0.36, y_bank + side / 2 + 4.0)
+            draw.rect("TopMetal1", x - 11.0, y_bank + side / 2 - 4.0, x + 1.0, y_bank + side / 2 + 4.0)
     draw.rect("TopMetal1", lower.left, min(lower.bottom, y_bank + side / 2 - 4.0), x_bank - 2.0,
               max(lower.top, y_bank + side / 2 + 4.0))
     draw.rect("TopMetal1", x_bank - 2.0, y_bank + side / 2 - 4.0, x_bank + 0.36, y_bank + side / 2 + 4.0)
@@ -1160,6 +1170,9 @@ def plane(b, cell_w, cell_h):
                                 pin.top + ISLAND_CLEAR))
     for box in b.keepout:
         metal -= region(box)
+
+    # Slt.e1 allows no slit under a MIM, so the plane stops short of the bank's caps
+    metal -= db.Region(draw.top.begin_shapes_rec(draw.layer("MIM"))).sized(round(1.0 / dbu))
 
     # the cap rings join the plane at their edge, but no plane fills their middle
     for inst in draw.top.each_inst():

@@ -1,7 +1,8 @@
 #---------------------------------------------------------------
 # test_cut_gds.py       each line cut from the drawn LNA
 #---------------------------------------------------------------
-import math
+import shutil
+import subprocess
 import sys
 from pathlib import Path
 
@@ -21,23 +22,27 @@ TEXT = (63, 0)
 STEP = 0.05                        # probe offset beyond a line's end
 
 
-def read_gds():
-    if not GDS.exists():
-        pytest.fail(f"{GDS.relative_to(ROOT)} is missing: run make layout-lna122 first")
+FAULT = ROOT / "tests" / "faults" / "lna122_emitter_on_plane.patch"
+
+
+def read_gds(path=GDS):
+    if not path.exists():
+        pytest.fail(f"{path} is missing: run make layout-lna122 first")
     layout = db.Layout()
-    layout.read(str(GDS))
+    layout.read(str(path))
     top = layout.cell("lna122")
     if top is None:
-        pytest.fail(f"{GDS.relative_to(ROOT)} holds no cell lna122")
+        pytest.fail(f"{path} holds no cell lna122")
     return layout, top
 
 
-def line_cells(layout, top):
-    """{instance name: (cell, transformation)} of every line drawn in its own cell."""
+def line_cells(layout, top, prefix="lna122_XT"):
+    """{instance name: (cell, transformation)} of every line drawn in its own cell; with the
+    prefix lna122_XL, of every RF ground lead."""
     found = {}
     for inst in top.each_inst():
         name = inst.cell.name
-        if name.startswith("lna122_XT"):
+        if name.startswith(prefix):
             found[name[len("lna122_"):]] = (inst.cell, inst.dcplx_trans)
     return found
 
@@ -122,10 +127,13 @@ def test_every_line_drawn(gds, netlist):
     assert sorted(line_cells(layout, top)) == sorted(netlist.lines)
 
 
-@pytest.mark.parametrize("name", sorted(drawn.Netlist().lines))
+GROUND_LEADS = ("XLk2", "XLk4")
+
+
+@pytest.mark.parametrize("name", sorted(drawn.Netlist().lines) + list(GROUND_LEADS))
 def test_cut_line_splits_its_ends(gds, name):
     layout, top = gds
-    cells = line_cells(layout, top)
+    cells = line_cells(layout, top, "lna122_XL" if name in GROUND_LEADS else "lna122_XT")
     if name not in cells:
         pytest.fail(f"{name} is not drawn in its own cell")
     cell, trans = cells[name]
@@ -141,3 +149,34 @@ def test_cut_line_splits_its_ends(gds, name):
         found[tag] = nets.at(metal, probe)
         assert found[tag] is not None, f"{name}: end {tag} meets no metal once the line is cut"
     assert found["a"] != found["b"], f"{name}: its two ends stay on one net once it is cut"
+
+
+def ends_split(layout, top, name):
+    """True when the line's two ends fall on different nets with the line cut out."""
+    cell, trans = line_cells(layout, top)[name]
+    metal, region = line_metal(layout, cell)
+    nets = Nets(layout, top, skip=[cell])
+    found = [nets.at(metal, outside(region, point, layout.dbu)) for point in line_ends(layout, cell, trans).values()]
+    return found[0] != found[1]
+
+
+def test_planted_fault_is_caught(gds, tmp_path):
+    """The layout script patched with the planted fault draws, from the core in the GDS, a cell
+    whose TL_E1 the cut test finds shorted."""
+    layout, top = gds
+    assert ends_split(layout, top, "XTe1"), "TL_E1 is already shorted in the unpatched GDS"
+    core = layout.cell("lna122_core")
+    core_gds = tmp_path / "core.gds"
+    options = db.SaveLayoutOptions()
+    options.add_cell(core.cell_index())
+    layout.write(str(core_gds), options)
+    for folder in ("layout", "model", "cells"):
+        shutil.copytree(ROOT / folder, tmp_path / folder, ignore=shutil.ignore_patterns("__pycache__"))
+    patched = subprocess.run(["patch", "-p1", "-i", str(FAULT)], cwd=tmp_path, capture_output=True, text=True)
+    assert patched.returncode == 0, f"the fault no longer applies: {patched.stdout}{patched.stderr}"
+    out = tmp_path / "faulty.gds"
+    run = subprocess.run([sys.executable, str(tmp_path / "layout" / "lna122.py"), "--core", str(core_gds), "--out", str(out)],
+                         capture_output=True, text=True)
+    assert run.returncode == 0, f"the patched script failed: {run.stderr[-2000:]}"
+    faulty, faulty_top = read_gds(out)
+    assert not ends_split(faulty, faulty_top, "XTe1"), "the cut test misses an emitter tied to the plane"
