@@ -8,7 +8,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: sim test venv layout layout-png flow clean recentre crossings window trim-table ideal-spread \
-	plots datasheet model-fits model-spread leads rc-check lvs-netlist
+	plots datasheet model-fits model-spread leads rc-check lvs-netlist layout-lna122
 
 venv: .venv/.done
 .venv/.done: requirements.txt
@@ -27,9 +27,11 @@ layout:
 	mkdir -p $(dir $(GDS))
 	$(KLAYOUT) -zz -r layout/lna122_core.py -rd gds=$(GDS)
 
-# the drawn LNA round the core with its pads, its junctions' lead table and its picture
+# the drawn LNA round the core with its pads, the lead pieces of its f and l wires, each line's
+# shortest route, and its picture
 layout-lna122: venv layout
-	$(PY) layout/lna122.py --core $(GDS) --out build/gds/lna122.gds --table layout/lna122_leads_top.toml
+	$(PY) layout/lna122.py --core $(GDS) --out build/gds/lna122.gds --leads layout/lna122_leads_top.toml \
+		--routes layout/lna122_routes.toml
 	$(KLAYOUT) -zz -r layout/lna122_png.py -rd gds=build/gds/lna122.gds -rd png=doc/lna122_layout.png
 
 layout-png: layout

@@ -216,6 +216,24 @@ class Core:
             raise LayoutError("the core's islands overlap: no gap between stage 1 and stage 2")
         self.gap = gap
 
+    def check_contract(self):
+        """The floor plan this script draws: rectangular islands with b and f on the west edge, c on
+        the east edge, e and k side by side on the north edge."""
+        faults = []
+        for stage, b, c, e, k in ((1, "b1", "c2", "e1", "k2"), (3, "b3", "c4", "e3", "k4")):
+            isle = self.islands[stage]
+            if isle.left < self.box(b).left - 2.0:
+                faults.append(f"island {stage} reaches {self.box(b).left - isle.left:.1f} um west of {b}")
+            if isle.right > self.box(c).right + 2.0:
+                faults.append(f"island {stage} reaches {isle.right - self.box(c).right:.1f} um east of {c}")
+            for port in (e, k):
+                if self.box(port).top < isle.top - 1.0:
+                    faults.append(f"{port} is {isle.top - self.box(port).top:.1f} um below island {stage}'s north edge")
+            if abs(self.box(e).center().x - self.box(k).center().x) > 6.0:
+                faults.append(f"{e} and {k} are {abs(self.box(e).center().x - self.box(k).center().x):.1f} um apart")
+        if faults:
+            raise LayoutError("the core does not meet the floor plan: " + "; ".join(faults))
+
     def one(self, name):
         if len(self.ports[name]) != 1:
             raise LayoutError(f"core port {name} has {len(self.ports[name])} pins where one is drawn")
@@ -705,6 +723,7 @@ def build(core_gds):
     b = Builder(core_gds)
     draw = b.draw
     core = draw.core
+    core.check_contract()
     signal_pad, ground_pad, dc_pad, dc_ground_pad = pad_cells(draw)
     w = b.width
     cap_size = {name: entry["w"] + 2 * 5.63 for name, entry in b.net.caps.items()}
