@@ -69,6 +69,8 @@ ISLAND_CLEAR = 2.0                # plane kept off an island's outline
 CAP_CLEAR = 3.0                   # a cap's tie ring from an island
 PIN_CLEAR = 1.0                   # plane kept off a pin it must not meet
 LAND = 5.0                        # landing beyond a cap feed, along the feed
+JOIN = 5.0                        # height of the TopMetal2 join at a b or c pin
+CAP_BORDER = 5.63                 # rfcmim cell beyond its plate, feed and tie ring
 JUNCTION = 10.0                   # TopMetal2 at a b or c pin, where a cap and a line meet
 LINE_FROM_PIN = 4.5               # a line's start from the pin it leaves at a junction
 ESD_FROM_PAD = 15.0               # the ESD stub's riser east of the rfin pads
@@ -726,7 +728,7 @@ def build(core_gds):
     core.check_contract()
     signal_pad, ground_pad, dc_pad, dc_ground_pad = pad_cells(draw)
     w = b.width
-    cap_size = {name: entry["w"] + 2 * 5.63 for name, entry in b.net.caps.items()}
+    cap_size = {name: entry["w"] + 2 * CAP_BORDER for name, entry in b.net.caps.items()}
 
     # ------------------------------------------------------------- placement of the core
     # x: the rfin pads, the ESD riser, TL_IN's fold and C_in set where island 1 starts.
@@ -742,7 +744,7 @@ def build(core_gds):
     for stage, line in ((1, "XTf1"), (3, "XTf3")):
         isle = core.islands[stage]
         land_bottom = isle.bottom - CAP_CLEAR - cap_size[f"XCf{stage}"] / 2 - LAND / 2
-        start = y_rf_raw - (2.5 if stage == 1 else w("XTis") / 2)
+        start = y_rf_raw - (JOIN / 2 if stage == 1 else w("XTis") / 2)
         floor = isle.bottom - CAP_CLEAR - cap_size[f"XCf{stage}"] - 3.0 - w(line) / 2
         lows.append(min(floor, (start + land_bottom + 2 * FEED_RUN - b.target(line)) / 2) - w(line) / 2)
     lows.append(isle3_raw.bottom - OUT_DROP - b.pitch("XTout") - w("XTout") / 2)
@@ -765,15 +767,13 @@ def build(core_gds):
 
     # ------------------------------------------------------------- input: C_in, TL_IN, ESD, pads
     b1 = b.pin("b1")
-    landing_h = 5.0
-    join_b1 = draw.rect("TopMetal2", x_cin - LAND / 2, y_rf - landing_h / 2, b1.right, y_rf + landing_h / 2)
-    cap_in = b.cap("XCin", "minus", (x_cin, y_rf + landing_h / 2), (0, -1))
-    draw.rect("Metal5", x_cin - LAND / 2, y_rf - landing_h / 2, x_cin + LAND / 2, y_rf + landing_h / 2)
-    draw.stack("Metal5", "TopMetal2", dbox(x_cin - LAND / 2, y_rf - landing_h / 2, x_cin + LAND / 2, y_rf + landing_h / 2))
+    draw.rect("TopMetal2", x_cin - LAND / 2, y_rf - JOIN / 2, b1.right, y_rf + JOIN / 2)
+    cap_in = b.cap("XCin", "minus", (x_cin, y_rf + JOIN / 2), (0, -1))
+    draw.stack("Metal5", "TopMetal2", dbox(x_cin - LAND / 2, y_rf - JOIN / 2, x_cin + LAND / 2, y_rf + JOIN / 2))
     draw.rect("Metal5", cap_in["minus"].left, y_rf, cap_in["minus"].right, cap_in["minus"].top)
     land_nin = b.landing(cap_in["plus"], (0, 1), "TopMetal1", "TopMetal2", max(w("XTin"), LAND))
     draw.lead("b1", "strip", about="TopMetal2 from the b1 pin to C_in's landing, TL_F1 leaves it",
-              layer="TopMetal2", box=dbox(x_cin + LAND / 2, y_rf - landing_h / 2, b1.left, y_rf + landing_h / 2),
+              layer="TopMetal2", box=dbox(x_cin + LAND / 2, y_rf - JOIN / 2, b1.left, y_rf + JOIN / 2),
               along="x", over="Metal1")
 
     pads = {}
@@ -810,11 +810,9 @@ def build(core_gds):
     draw.stack("Metal1", "TopMetal2", dbox(end[0], end[1] - half, end[0] + 2 * half, end[1] + half))
 
     # ------------------------------------------------------------- feeds, both stages alike
-    shorts = {}
     for stage, line, cap, fname in ((1, "XTf1", "XCf1", "f1"), (3, "XTf3", "XCf3", "f3")):
         isle = b.island(stage)
         x_left = isle.left
-        bpin = b.pin(f"b{stage}")
         fpin = b.pin(fname)
         x_first = snap(x_left - LINE_FROM_PIN)
         x_wire = snap(x_left - CAP_CLEAR - WIRE / 2 - 1.5)
@@ -829,7 +827,6 @@ def build(core_gds):
         land = b.landing(placed["plus"], (1, 0), "TopMetal1", "TopMetal2", LAND)
         ground = b.landing(placed["minus"], (-1, 0), "Metal5", "Metal5", 6.0)
         b.plane_tie(ground)
-        shorts[fname] = land
 
         # the f wire: TopMetal2 stub on the pin, TopVia2 down, TopMetal1 to the landing
         branch = fname
@@ -840,10 +837,11 @@ def build(core_gds):
         wire = dbox(x_wire - WIRE / 2, land.top, x_wire + WIRE / 2, stub.bottom)
         draw.strip(branch, "TopMetal1", wire, "y")
 
-        # line: down from the junction, west on a jog, down, east under C_f, up into the landing
+        # line: down from the junction, west on a jog that clears the f stub and keeps TL_IN's
+        # spacing where it can, down, east under C_f, up into the landing
         y_jog = snap(min(y_rf - JUNCTION / 2 - (SPACING + 3.0), fpin.top + 12.0 + w(line) / 2))
         y_jog = snap(max(y_jog, fpin.top + 6.0 + w(line) / 2))
-        y_start = y_rf - (landing_h / 2 if stage == 1 else w("XTis") / 2)
+        y_start = y_rf - (JOIN / 2 if stage == 1 else w("XTis") / 2)
         y_floor = snap(placed["box"].bottom - 3.0 - w(line) / 2)
 
         def route_feed(t, x_first=x_first, y_start=y_start, y_jog=y_jog, x_down=x_down, x_wire=x_wire,
@@ -860,9 +858,9 @@ def build(core_gds):
     tip_is = (snap(c2.right + JUNCTION), y_rf)
     cap_is = b.cap("XCis", "plus", tip_is, (-1, 0))
     land_c2 = b.landing(cap_is["plus"], (-1, 0), "TopMetal1", "TopMetal2", LAND)
-    draw.rect("TopMetal2", c2.left, y_rf - landing_h / 2, land_c2.left, y_rf + landing_h / 2)
+    draw.rect("TopMetal2", c2.left, y_rf - JOIN / 2, land_c2.left, y_rf + JOIN / 2)
     draw.lead("c2", "strip", about="TopMetal2 from the c2 pin to C_is's landing, TL_L1 leaves it",
-              layer="TopMetal2", box=dbox(c2.right, y_rf - landing_h / 2, land_c2.left, y_rf + landing_h / 2),
+              layer="TopMetal2", box=dbox(c2.right, y_rf - JOIN / 2, land_c2.left, y_rf + JOIN / 2),
               along="x", over="Metal1")
     land_nis = b.landing(cap_is["minus"], (1, 0), "Metal5", "TopMetal2", w("XTis"))
     x_b3_join = snap(b3.left - 2 * LINE_FROM_PIN)
@@ -882,7 +880,7 @@ def build(core_gds):
     l1 = b.pin("l1")
     horizontal = x_l1 - (l1.center().x + LAND / 2)
     y_cl_low = snap(top + CAP_CLEAR + LAND / 2)
-    y_cl = snap(max(y_cl_low, y_rf + landing_h / 2 + b.target("XTl1") - horizontal))
+    y_cl = snap(max(y_cl_low, y_rf + JOIN / 2 + b.target("XTl1") - horizontal))
     cap_l1 = b.cap("XCl1", "plus", (l1.center().x, y_cl + LAND / 2), (0, -1))
     land_l1 = dbox(l1.center().x - LAND / 2, y_cl - LAND / 2, l1.center().x + LAND / 2, y_cl + LAND / 2)
     draw.stack("TopMetal1", "TopMetal2", land_l1)
@@ -891,21 +889,21 @@ def build(core_gds):
     l_wire("l1", b, l1, land_l1)
 
     def route_l1(t):
-        return [(x_l1, y_rf + landing_h / 2), (x_l1, y_cl), (land_l1.right, y_cl)]
+        return [(x_l1, y_rf + JOIN / 2), (x_l1, y_cl), (land_l1.right, y_cl)]
 
     b.line("XTl1", route_l1)
     # C_l1 sits where the netlist length puts it; its lowest seat gives the shortest route
-    b.routes["XTl1"]["route_um"] = (y_cl_low - y_rf - landing_h / 2) + horizontal
+    b.routes["XTl1"]["route_um"] = (y_cl_low - y_rf - JOIN / 2) + horizontal
 
     # ------------------------------------------------------------- output: C_out, TL_OUT, TL_L2, C_l2
     c4 = b.pin("c4")
     x_l2 = snap(c4.right + LINE_FROM_PIN)
     x_cout = cout_x(c4.right, cap_size)
-    cap_out = b.cap("XCout", "plus", (x_cout, y_rf - landing_h / 2), (0, 1))
-    draw.rect("TopMetal2", c4.left, y_rf - landing_h / 2, x_cout + LAND / 2, y_rf + landing_h / 2)
-    draw.stack("TopMetal1", "TopMetal2", dbox(x_cout - LAND / 2, y_rf - landing_h / 2, x_cout + LAND / 2, y_rf + landing_h / 2))
+    cap_out = b.cap("XCout", "plus", (x_cout, y_rf - JOIN / 2), (0, 1))
+    draw.rect("TopMetal2", c4.left, y_rf - JOIN / 2, x_cout + LAND / 2, y_rf + JOIN / 2)
+    draw.stack("TopMetal1", "TopMetal2", dbox(x_cout - LAND / 2, y_rf - JOIN / 2, x_cout + LAND / 2, y_rf + JOIN / 2))
     draw.lead("c4", "strip", about="TopMetal2 from the c4 pin to C_out's landing, TL_L2 leaves it",
-              layer="TopMetal2", box=dbox(c4.right, y_rf - landing_h / 2, x_cout - LAND / 2, y_rf + landing_h / 2),
+              layer="TopMetal2", box=dbox(c4.right, y_rf - JOIN / 2, x_cout - LAND / 2, y_rf + JOIN / 2),
               along="x", over="Metal1")
     land_nout = b.landing(cap_out["minus"], (0, -1), "Metal5", "TopMetal2", w("XTout"))
 
@@ -957,7 +955,7 @@ def build(core_gds):
 
     def route_l2(t):
         y = y_l2_low + t
-        return [(x_l2, y_rf + landing_h / 2), (x_l2, y), (x_l2_down, y), (x_l2_down, y_cl2), (land_l2.left, y_cl2)]
+        return [(x_l2, y_rf + JOIN / 2), (x_l2, y), (x_l2_down, y), (x_l2_down, y_cl2), (land_l2.left, y_cl2)]
 
     b.line("XTl2", route_l2, (0.0, 300.0))
 

@@ -127,7 +127,6 @@ def node_targets(layout, top, node):
         port = "gnd"
     for inst in core:
         for name, number in CONDUCTORS[0::2]:
-            pins = db.Region(inst.cell.begin_shapes_rec(layout.layer(number, 2)))
             for shape in inst.cell.begin_shapes_rec(layout.layer(number, 25)).each():
                 if shape.shape().is_text() and shape.shape().text_string == port:
                     point = shape.trans() * shape.shape().text.trans.disp.to_p()
