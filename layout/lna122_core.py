@@ -607,8 +607,8 @@ def island(mirror, names, dac_west):
     rect("Metal1", rc_east.left, rc_east.bottom, x_vcc + 1.0, rc_east.top)
     rect("Metal1", x_vcc - 1.0, rc_east.bottom, x_vcc + 1.0, y_north)
     label("vcc", "Metal1", db.DBox(x_vcc - 1.0, y_north - 0.5, x_vcc + 1.0, y_north))
-    pins_end = 3.5 + 4.5 * 2 + 1.5
-    return {"west": x0 - pins_end if dac_west else 0.0,
+    pins_end = 3.5 + 4.5 * 2 + 1.0
+    return {"west": x0 - pins_end if dac_west else row_overhang(mirror),
             "east": max(x_vcc + 1.0, right + pins_end if not dac_west else 0.0), "y_rf": y_rf, "north": y_north}
 
 
@@ -621,6 +621,11 @@ def column_places():
     xc = snap(ce_x + 13.0)
     ring_half = STAGE["ccb"] / 2 + 5.63
     return ce_x, cb_x, xc, snap(max(cb_x + 0.975 + 0.35 + port.width(), xc + ring_half + 0.6))
+
+
+def row_overhang(mirror):
+    """West edge of a DAC row that starts at x = 0: its plane, or the first unit resistor."""
+    return min(-1.0, snap(3.35 - MIRROR[mirror]["unit_r"][0] / 2 - 0.2))
 
 
 def column_width():
@@ -654,12 +659,12 @@ def build():
              3: {"b": "b3", "e": "e3", "c": "c4", "f": "f3", "k": "k4", "l": "l2", "vcas": "vcas2", "iptat": "iptat2"}}
 
     # stage 1 with its DAC row running west, placed so that the core starts at x = 0
-    shift = snap(sum(MIRROR[1]["units"]) * dac_pitch(1) + 2 * dac_pitch(1) - column_width() + 3.5 + 4.5 * 2 + 1.5)
+    shift = snap(sum(MIRROR[1]["units"]) * dac_pitch(1) + 2 * dac_pitch(1) - column_width() + 3.5 + 4.5 * 2 + 1.0)
     frame = db.DCplxTrans(shift, 0.0)
     first = island(1, names[1], True)
 
     # stage 2 across the gap, its DAC row running east
-    frame = db.DCplxTrans(snap(shift + first["east"] + GAP), 0.0)
+    frame = db.DCplxTrans(snap(shift + first["east"] + GAP - row_overhang(3)), 0.0)
     island(3, names[3], False)
     frame = db.DCplxTrans()
 
