@@ -14,14 +14,15 @@ Lsplit c2b c2f 1
 Iback 0 c2b dc 0 ac 1
 Ifwd  0 c2f dc 0 ac 0
 .control
-* 0.25 GHz steps. L - 1 turns by under 1 degree a step, and steps four times finer gave the
-* same count and largest |L| at tt (27 C, code 0) and at fast (-40 and 85 C, codes 0 and 7).
+* 500 points a decade. The supply lead resonates with the chip's decoupling near 1.1 GHz, where
+* L - 1 turns fast, so the steps there are 6 MHz; at 300 GHz they are 1.4 GHz, where a 0.25 GHz
+* sweep showed under 1 degree of turn a step.
 save c2b c2f
-ac lin 1197 1e9 300e9
+ac dec 500 1e9 300e9
 let zback = v(c2b)
 alter @iback[acmag] = 0
 alter @ifwd[acmag] = 1
-ac lin 1197 1e9 300e9
+ac dec 500 1e9 300e9
 wrdata loop.txt ac1.zback v(c2f)
 .endc
 .end

@@ -293,9 +293,11 @@ Every row of signoff/pending is printed below: a locked row not met yet (lna122:
 | lna122:goals:gain_spread_cold_db | tool: a [[goal]] takes no out_of_reach, so this goal, which the design note's section 5.3 shows out of reach with three bits and the kit's HBT mismatch, would fail --release where a row with its attempt records would stand; signoff computes the spread itself, so no own check stands in. Unmet, 3.80 dB against 2 dB (signoff run at 6b36149, extracted core with its drawn leads); best 3.60 dB (ac825aa, other mismatch draws); six attempts in doc/attempts (spread-1 to spread-6) |
 | lna122:goals:gain_spread_hot_db | tool: a [[goal]] takes no out_of_reach, so this goal, which the design note's section 5.3 shows out of reach with three bits and the kit's HBT mismatch, would fail --release where a row with its attempt records would stand; signoff computes the spread itself, so no own check stands in. Unmet, 2.96 dB against 2 dB (signoff run at 6b36149, extracted core with its drawn leads); best 2.59 dB (c899486, other mismatch draws); six attempts in doc/attempts (spread-1 to spread-6); quantisation alone spreads dies by up to a step of 1.76 to 2.22 dB |
 | layout-matching | part built: each mirror diode sits beside its CE with a dummy on its other side, and the DAC rows keep their end dummies, but each CE has no dummy on its outer side, because its base and emitter leave the core at the corner within 2.4 um (layout/lna122_core.py at 6e5b4dc); the kit draws HBT mismatch per instance whatever the surroundings, so no run here shows the cost |
-| lna122-drawn | not built yet: the whole LNA drawn as the cell lna122 (core on one RF axis, slotted Metal1 plane, every line on TopMetal2, network caps, ground-signal-ground and DC pads, supply decoupling), with its PNG |
-| lines-gds-test | not built yet: the lines test on the GDS of lna122 (line widths and lengths against the line model, caps' sizes and feed widths, line ends on their ports) |
-| cut-gds-test | not built yet: the cut test on the GDS of lna122 (each line and RF ground lead cut, its ends on different nets) |
-| lna122-drawn-fault | not built yet: one layout fault on the drawn LNA, caught by the lines test, the cut test or a row |
-| lna122-drawn-signoff | not built yet: the analog configuration of the drawn lna122 (DRC, LVS with each line a short, both stage currents at tt) |
-| drawn-lengths-recentre | not built yet: the networks re-centred with every line no shorter than its drawn route, on the line model's Z0 and eps_eff, then make window, model-fits and trim-table |
+| lna122-drawn | part built, not in the tree: layout/lna122.py draws lna122 (lines on TopMetal2 from the line model, mitred meanders, network caps at wfeed 2u, ground-signal-ground and DC pads, slotted Metal1 plane, supply bank) and passes the kit DRC decks with 0 errors on a stand-in core that follows the floor plan (commit 4c1049e, 634.7 x 437.4 um); it stops on the floor-plan core, which departs from that plan (doc/attempts/drawn-1-floorplan-core.md) |
+| lines-gds-test | part built, not in the tree: tests/test_lines_gds.py at commit 4c1049e passes on the stand-in core only; no GDS of lna122 can be drawn on the landed core |
+| cut-gds-test | part built, not in the tree: tests/test_cut_gds.py at commit 4c1049e (every line, TL_E and the k leads cut) passes on the stand-in core only |
+| lna122-drawn-fault | part built, not in the tree: tests/faults/lna122_emitter_on_plane.patch at commit 4c1049e, caught by the cut test on the stand-in core |
+| lna122-drawn-signoff | part built: the LVS netlist with every line and lead a short (cells/lna122_lvs.spice, make lvs-netlist) and the DC bench benches/drawn_dc.sp are in the tree; the analog configuration waits for a GDS of lna122 |
+| drawn-lengths-recentre | one attempt: the floor-plan core re-centred gives the slow die 9.85 dB S21 and 10.14 dB NF at 85 C, code 0 (doc/attempts/drawn-1-floorplan-core.md); make recentre now takes each line's drawn route from layout/lna122_routes.toml as its lower bound |
+| core-floorplan | part built, not in the tree: the core on one RF axis (commit f367907) passes DRC, LVS and its row but costs the slow die 0.85 dB through the TopMetal2 stacks on b and c (doc/failures.md, note 22) |
+| pad-capacitance | not built yet: the networks keep 20 fF for each RF pad; the drawn pad's extracted capacitance replaces it once lna122 is drawn on the landed floor plan |

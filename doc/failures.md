@@ -168,3 +168,21 @@ the lead resonated with the load shorts and the stages' output capacitance, and 
 it. Fix: a 20 pF cap_cmim bank behind a 0.5 ohm rsil across vcc on the chip (lna122_supply in
 cells/lna122_net.spice), and every bench feeds vcc through the lead. mu is then 1.067 (tt), 1.055
 (highgain), 1.052 (fast) and 1.083 (slow), least over codes 0 to 7 and -40, 27 and 85 C.
+
+## 22. The floor-plan core lost the slow die's gain
+
+The core redrawn on one RF axis (two islands, ports b, c, f and l on TopMetal2 through via
+stacks) passed DRC, LVS and its stage-current row, but on re-centred networks the slow die at
+85 C, 2.375 V, code 0 read 9.85 dB S21 and 10.14 dB NF (make recentre, 240 evaluations), against
+10.70 dB and 9.97 dB on the landed core. Cause: each stack adds about 2.5 pH in series with a
+base or collector, 2.7 and 3.6 pH in all against 0.8 pH, where the slow die has least gain to
+spare. Fix: open. The landed core stays in the tree, and the floor-plan core is recorded in the
+history (commit f367907) with its attempt record (doc/attempts/drawn-1-floorplan-core.md).
+
+## 23. The loop bench refused its own sweep with the supply lead
+
+With vcc fed through its 1 nH lead, the loop bench's post script stopped at 37 of 96 runs: L - 1
+turned by more than 30 degrees between 1 and 1.25 GHz (signoff run at commit 4bde94f). Cause: the
+lead resonates with the 20 pF bank near 1.1 GHz, and the bench stepped 0.25 GHz from 1 GHz. Fix:
+the bench sweeps 500 points a decade (6 MHz steps at 1.1 GHz); the row then holds 0 encirclements
+at tt, slow, fast and highgain, every code and temperature.
