@@ -416,3 +416,73 @@ W12). The table below gives each finding, its fix and the test or run that cover
        resistor comes with a larger unit.
      - Unit resistors kept; ``make rc-check`` shows each stage's code-7 ratio within 5 % of the
        sign-off view at tt, fast and highgain.
+
+5. Drawn LNA
+------------
+
+The redrawn core was read against the networks it must connect, the kit's cross-section and a supply
+lead (X1 to X16). The table below gives the findings of the drawn LNA's part, their fixes and what
+covers each so far. A fix that is not in the tree says so and stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - X3
+     - A stage's emitter return and its C_cb ground meet only at an ideal node, 50 um apart.
+     - high
+     - Each stage's RF grounds meet on one patch of the plane.
+     - Not in the tree: the floor-plan core (commit f367907) puts e 30 um south of k
+       (``core-floorplan`` in pending).
+   * - X4
+     - The core's floor plan forces TL_IS to about 85 and TL_L1 to about 40 degrees.
+     - high
+     - The whole LNA drawn on one RF axis, stage 1's output facing stage 2's input.
+     - Not in the tree: one attempt, doc/attempts/drawn-1-floorplan-core.md (slow die 9.85 dB at
+       85 C, code 0); ``lna122-drawn`` and ``drawn-lengths-recentre`` in pending.
+   * - X6
+     - C_cb is drawn with a 3 um feed and simulated with 2 um.
+     - medium
+     - Every cap_rfcmim drawn at wfeed 2u.
+     - Not in the tree: the floor-plan core draws C_cb at 2 um (commit 67a1d17).
+   * - X7
+     - The stacks from the core's ports to TopMetal2 are in no bench.
+     - high
+     - Each lead runs to its line's start on TopMetal2, its stack included.
+     - Not in the tree: the floor-plan core's leads carry 2.51 pH stacks on b, c, f and l, which cost
+       the slow die 0.85 dB (doc/failures.md, note 22).
+   * - X10
+     - LVS with lines as shorts joins rfin, e1, e3, k2 and k4 to gnd.
+     - high
+     - The LVS netlist joins each line's nets, and a cut test parts each line's ends.
+     - ``cells/lna122_lvs.spice`` from ``make lvs-netlist`` and ``tests/test_lvs_netlist.py``; the
+       cut test and its planted fault stand outside the tree (``cut-gds-test`` in pending).
+   * - X12
+     - The closed-form microstrip puts air above a strip that the kit embeds in oxide.
+     - high
+     - Z0, eps_eff and loss from a 2-D solve of the kit's cross-section.
+     - model/lines.py and ``tests/test_lines.py`` (Hammerstad and Jensen within 0.5 % in Z0 and
+       0.3 % in eps_eff, a homogeneous dielectric, a wide plate, broken stacks). A 5.18 um line is
+       73.6 ohm and 90 ohm cannot be drawn, so TL_ESD is 88 ohm.
+   * - X13
+     - A solid Metal1 plane breaks the kit's slit and density rules.
+     - medium
+     - A slotted plane, the no-fill marker over the lines, density closed at chip level.
+     - Not in the tree: the drawn LNA's first cut passes the kit DRC decks on a stand-in core
+       (``lna122-drawn`` in pending).
+   * - X14
+     - The kit's bondpad is six times the networks' pad capacitance.
+     - medium
+     - RF pads on TopMetal2 alone, their extracted capacitance in the networks.
+     - Not built (``pad-capacitance`` in pending).
+   * - X16
+     - Through 1 nH and 0.2 ohm of supply lead the LNA oscillates near 60 GHz (mu -3.05 at tt).
+     - high
+     - 20 pF of cap_cmim behind 0.5 ohm across vcc, and every bench feeds vcc through the lead.
+     - ``mu`` and ``interstage_loop`` at every corner and code with the lead (signoff run in CI at
+       caaa134: mu 1.052 least); doc/failures.md, notes 21 and 23.

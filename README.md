@@ -32,27 +32,32 @@ C_cb and C_d. Each RF branch leaves it at its own port on the edge (b, c, e, f, 
 ground of C_cb and C_d), and the branch's drawn wiring reaches every bench as a series R and L
 between that port and the networks, from the wiring model (model/wiring.py). The lines (Q 15 lumped
 ladders), the line-end shorts, the DC blocks, the pads and the cascode-base network sit outside it.
+The supply decoupling (20 pF of cap_cmim behind 0.5 ohm) sits across vcc on the chip. A line model
+(model/lines.py) gives the width, length and loss of each line drawn on TopMetal2 over a Metal1
+plane from a finite-difference solve of the kit's cross-section. The whole LNA is not drawn yet, and
+`signoff/pending` lists what of it stands built outside the tree.
 
 ## 2. Results
 
-The figures below come from `signoff run signoff/lna122.toml` on 2026-12-23 at commit 6b36149, with
-the drawn core extracted (capacitance only) in every RF bench and each RF branch's drawn lead
-(series R and L from the wiring model) between the core and the networks. Worst values are taken
-over the tt, slow, fast and highgain corners and over -40, 27 and 85 C, at the code that the trim
-table picks from one gain measured at 27 C, 2.5 V and code 3.
+The figures below come from `signoff run signoff/lna122.toml` in CI on a fresh clone at commit
+caaa134, with the drawn core extracted (capacitance only) in every RF bench, each RF branch's drawn
+lead (series R and L from the wiring model) between the core and the networks, and vcc fed through
+a 1 nH, 0.2 ohm lead to the chip's 20 pF of supply decoupling. Worst values are taken over the tt,
+slow, fast and highgain corners and over -40, 27 and 85 C, at the code that the trim table picks
+from one gain measured at 27 C, 2.5 V and code 3.
 
 | figure | limit | worst | where | source |
 |---|---|---|---|---|
-| S21 at 122 GHz after trim | at least 10 dB | 10.09 dB | slow, 85 C, code 1 | extracted |
-| S21 at 122 GHz after trim, typical corner | at least 10 dB | 12.36 dB | tt, 27 C, code 4 | extracted |
-| noise figure at 122 GHz | at most 10 dB | 9.97 dB | slow, 85 C, code 1 | extracted |
-| S11 over 122 to 123 GHz | at most -8 dB | -10.92 dB | fast, -40 C, code 5 | extracted |
-| stability factor mu, 1 to 300 GHz, every code | above 1 | 1.042 | fast, -40 C, code 0 | extracted |
-| power at the typical corner, every code | at most 45 mW | 36.83 mW | code 0 | extracted |
-| model gain against the transistors | within 1 dB | 0.19 dB | slow, 85 C, code 1 | model and extracted |
-| gain spread at -40 C after trim | at most 2 dB | 3.80 dB | | extracted |
-| gain spread at 85 C after trim | at most 2 dB | 2.96 dB | | extracted |
-| voltage gain into the mixer input after trim | none | 12.0 to 19.7 dB | | extracted |
+| S21 at 122 GHz after trim | at least 10 dB | 10.13 dB | slow, 85 C | extracted |
+| S21 at 122 GHz after trim, typical corner | at least 10 dB | 12.39 dB | tt, 27 C | extracted |
+| noise figure at 122 GHz | at most 10 dB | 9.97 dB | slow, 85 C | extracted |
+| S11 over 122 to 123 GHz | at most -8 dB | -10.91 dB | fast, -40 C | extracted |
+| stability factor mu, 1 to 300 GHz, every code | above 1 | 1.052 | fast, -40 C, code 1 | extracted |
+| power at the typical corner, every code | at most 45 mW | 36.82 mW | code 0 | extracted |
+| model gain against the transistors | within 1 dB | 0.24 dB | slow, 85 C | model and extracted |
+| gain spread at -40 C after trim | at most 2 dB | 3.88 dB | | extracted |
+| gain spread at 85 C after trim | at most 2 dB | 2.92 dB | | extracted |
+| voltage gain into the mixer input after trim | none | 12.1 to 19.7 dB | | extracted |
 | feed over the base's own impedance, both stages, every code | at least 4 | 4.12 | stage 2, fast, code 7 | extracted |
 | trim register: testbench mismatches, unknown outputs after reset | 0, 0 | 0 in 76635 checks, 0 | | RTL in Icarus |
 | trim register: flow violations, setup and hold slack at slow and fast, 5 % derate | 0, at least 0 ns | 0, 4.22 ns, 0.19 ns | | routed netlist |
@@ -88,9 +93,10 @@ and the project's highgain corner (ss MOS with vdig at 1.08 V, HBT bcs, res and 
 | `make trim-table` | `model/trim_table.toml`, the one trim table, from the model's fits of every sign-off corner |
 | `make model-spread` | S21 and NF against stage current and temperature at each corner, from the model's fits |
 | `make ideal-spread` | the gain spread of the spread rows' samples with the table and with an ideal per-die search |
-| `make recentre` | the networks' line sizes by a Nelder-Mead search on the extracted core with its leads (about 20 minutes with `RECENTRE_WORKERS=8`) |
+| `make recentre` | the networks' line sizes by a Nelder-Mead search on the extracted core with its leads, each line no shorter than its drawn route in `layout/lna122_routes.toml` (about 40 minutes with `RECENTRE_WORKERS=6`) |
 | `make crossings` | the extracted core at codes 0 and 7 where the corners of process, supply and temperature cross |
 | `make leads` | the drawn-lead table `layout/lna122_leads.toml` from the layout script, then `cells/lna122_leads.spice`, the series R and L of each drawn branch, from that table and the kit's parasitic technology file |
+| `make lvs-netlist` | `cells/lna122_lvs.spice`, the top level as LVS sees the drawn LNA, each line and lead a short, from `cells/lna122.spice` and `cells/lna122_net.spice` |
 | `make rc-check` | the core extracted with resistance against the sign-off view (capacitance only) at tt 27 C, fast -40 C and the fourth corner, codes 0, 3 and 7, in `build/rc_check/rc_check.md` |
 | `make layout`, `make layout-png` | the drawn core's GDS under build/gds, and its picture in doc/ |
 | `make plots` | the datasheet's curves at every sign-off corner (`doc/lna122_s21_nf.png`, `doc/lna122_s21_code.png`) and the table of gain before and after trim |

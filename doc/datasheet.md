@@ -64,11 +64,20 @@ and gain-spread rows are held at the corners that the specification names.
 | temperature | -40 | 27 | 85 | C |
 | frequency | 122 | | 123 | GHz |
 | sclk | | | 50 | MHz |
+| supply lead to the vcc pad | | | 1 | nH |
+
+Every bench feeds vcc through 1 nH and 0.2 ohm, as a bond wire or a probe needle does. The chip
+holds 20 pF of cap_cmim behind a 0.5 ohm rsil across vcc (lna122_supply in
+cells/lna122_net.spice). Without it the lead resonates with the load shorts and the LNA oscillates
+near 60 GHz (mu -3.05 at tt, 27 C, code 0). The lead and the bank resonate near 1.1 GHz, where
+the 0.5 ohm damps them.
 
 ## 4. Electrical characteristics
 
 The figures below are the worst over the sign-off corners and -40, 27 and 85 C, at the code that
-the trim table picks, from `signoff run signoff/lna122.toml` at commit 6b36149. The source column
+the trim table picks, from `signoff run signoff/lna122.toml` in CI on a fresh clone at commit
+caaa134, with vcc fed through a 1 nH, 0.2 ohm lead to its pad and the chip's 20 pF of supply
+decoupling (section 3). The source column
 says whether a figure comes from the extracted core, the schematic or the model. Extracted figures
 come from the core's capacitance-only extraction with each RF branch's drawn lead (series R and L
 from the wiring model) in the networks. They leave out the inductance between the pieces of a lead,
@@ -77,23 +86,23 @@ port to a line drawn on another metal (design note, section 6.3).
 
 | parameter | condition | limit | worst | at | source |
 |---|---|---|---|---|---|
-| S21 after trim | 122 GHz, 50 ohm | at least 10 dB | 10.09 dB | slow, 85 C, code 1 | extracted |
-| S21 after trim, typical | tt, 27 C | at least 10 dB | 12.36 dB | tt, 27 C, code 4 | extracted |
-| noise figure | 122 GHz, source at 290 K | at most 10 dB | 9.97 dB | slow, 85 C, code 1 | extracted |
-| S11 | 122 to 123 GHz | at most -8 dB | -10.92 dB | fast, -40 C, code 5 | extracted |
-| stability factor mu | 1 to 300 GHz, every code | above 1 | 1.042 | fast, -40 C, code 0 | extracted |
-| power | tt, every code | at most 45 mW | 36.83 mW | code 0 | extracted |
-| model S21 against the transistors | 122 GHz, trimmed code | within 1 dB | 0.19 dB | slow, 85 C | model and extracted |
-| gain spread after trim | -40 C, process, supply, ten samples | at most 2 dB | 3.80 dB | | extracted |
-| gain spread after trim | 85 C, process, supply, ten samples | at most 2 dB | 2.96 dB | | extracted |
-| voltage gain into the mixer input | 100 ohm and 30 fF, after trim | none | 12.0 to 19.7 dB | | extracted |
-| S21 of the slowest die | slow, 85 C, 2.375 V, code 0, ten samples | at least 10.5 dB | 10.66 dB | | extracted |
+| S21 after trim | 122 GHz, 50 ohm | at least 10 dB | 10.13 dB | slow, 85 C | extracted |
+| S21 after trim, typical | tt, 27 C | at least 10 dB | 12.39 dB | tt, 27 C | extracted |
+| noise figure | 122 GHz, source at 290 K | at most 10 dB | 9.97 dB | slow, 85 C | extracted |
+| S11 | 122 to 123 GHz | at most -8 dB | -10.91 dB | fast, -40 C | extracted |
+| stability factor mu | 1 to 300 GHz, every code, supply lead | above 1 | 1.052 | fast, -40 C, code 1 | extracted |
+| power | tt, every code, at the supply | at most 45 mW | 36.82 mW | code 0 | extracted |
+| model S21 against the transistors | 122 GHz, trimmed code | within 1 dB | 0.24 dB | slow, 85 C | model and extracted |
+| gain spread after trim | -40 C, process, supply, ten samples | at most 2 dB | 3.88 dB | | extracted |
+| gain spread after trim | 85 C, process, supply, ten samples | at most 2 dB | 2.92 dB | | extracted |
+| voltage gain into the mixer input | 100 ohm and 30 fF, after trim | none | 12.1 to 19.7 dB | | extracted |
+| S21 of the slowest die | slow, 85 C, 2.375 V, code 0, ten samples | at least 10.5 dB | 10.70 dB | | extracted |
 | feed over base impedance | 122 GHz, every code, stage 1 / stage 2 | at least 4 | 4.62 / 4.12 | highgain / fast, code 7 | extracted |
 
-The slow die's S21 at 85 C after trim has 0.09 dB of margin, because the table takes it to code 1
-(the slow die without trim, at code 0, keeps 10.66 dB over its ten samples). The spread after trim
+The slow die's S21 at 85 C after trim has 0.13 dB of margin, because the table takes it to code 1
+(the slow die without trim, at code 0, keeps 10.70 dB over its ten samples). The spread after trim
 is the schematic's row in the specification and is judged here on the extracted core, which is
-stricter. Over the spread rows' samples the least S21 after trim at 85 C is 9.84 dB (slow, 2.375 V,
+stricter. Over the spread rows' samples the least S21 after trim at 85 C is 9.88 dB (slow, 2.375 V,
 sample 1), which the locked stretch row at 10 dB prints. The noise figure's stretch row (at most
 8 dB) is missed at slow (27 and 85 C) and tt (85 C), and the S11 stretch row (at most -12 dB) at fast
 and highgain at -40 C.

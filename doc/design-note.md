@@ -233,6 +233,33 @@ Neither view carries inductance, and the RC view gives the npn13G2 nets no resis
 leads in the networks carry those, and the RC view counts the lead strips' resistance twice, once
 in the extraction and once in the lead.
 
+### 6.5 Supply, lines and the drawn LNA
+
+Every bench feeds vcc through 1 nH and 0.2 ohm to the chip, where 20 pF of cap_cmim behind a
+0.5 ohm rsil decouples it (lna122_supply). Without the bank mu at tt, 27 C, code 0 was -3.05 at
+60 GHz. With it mu is at least 1.052 over every corner, code and temperature (signoff run in CI at
+caaa134), and the lead and bank resonate near 1.1 GHz, which the loop bench resolves with 500
+points a decade.
+
+The line model (model/lines.py) solves the kit's cross-section by finite differences. The table
+below gives its lines at 122 GHz (`python model/lines.py`, commit 1c5078b, 6 % of the plane slit).
+
+| Z0 | width | length per degree | eps_eff | R at 1 GHz | R at 122 GHz | Q |
+|---|---|---|---|---|---|---|
+| 41 ohm | 22.25 um | 3.695 um | 3.413 | 1.95 ohm/mm | 5.55 ohm/mm | 34.9 |
+| 50 ohm | 15.09 um | 3.723 um | 3.362 | 2.31 ohm/mm | 6.99 ohm/mm | 33.5 |
+| 63 ohm | 8.58 um | 3.747 um | 3.319 | 2.96 ohm/mm | 9.52 ohm/mm | 30.8 |
+| 71 ohm | 5.90 um | 3.753 um | 3.308 | 3.57 ohm/mm | 11.50 ohm/mm | 28.7 |
+| 82 ohm | 3.26 um | 3.750 um | 3.313 | 5.09 ohm/mm | 15.18 ohm/mm | 25.1 |
+| 88 ohm | 2.20 um | 3.743 um | 3.325 | 6.71 ohm/mm | 17.94 ohm/mm | 22.9 |
+
+The 2 um TopMetal2 floor draws at most 89.3 ohm, so TL_ESD was moved from 90 to 88 ohm at its
+length; the slow die's S21 at 85 C, code 0 stayed at 10.70 dB. The core redrawn on one RF axis, with
+its ports on TopMetal2, lost the slow die 0.85 dB through the stacks on b and c and is kept out of
+the tree (doc/attempts/drawn-1-floorplan-core.md). The whole LNA is therefore not drawn yet, and
+the view still leaves out coupling between lines, their bends, the plane's own inductance and any
+EM solution.
+
 ## 7. Crossings
 
 `make crossings` runs the extracted core at codes 0 and 7 where the ranges cross (commit c899486).
