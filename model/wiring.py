@@ -377,16 +377,20 @@ def _stacks(tech, entries, where):
 
 def leads_from_table(table, tech, where="table"):
     """{port: Lead} for every branch; any fault of the table raises WiringError."""
+    _branch_names(table, where, every=True)
+    return {port: _branch(tech, port, table[port], where) for port in PORTS}
+
+
+def _branch_names(table, where, every=False):
+    """Fails unless the table names branches of the core only, and every one of them if asked."""
     if not isinstance(table, dict):
         raise WiringError(f"{where} is not a table")
-    missing = [p for p in PORTS if p not in table]
-    unknown = sorted(set(table) - set(PORTS))
+    missing = [p for p in PORTS if p not in table] if every else []
     if missing:
         raise WiringError(f"{where}: no branch {', '.join(missing)}")
+    unknown = sorted(set(table) - set(PORTS))
     if unknown:
         raise WiringError(f"{where}: {', '.join(unknown)} is not a branch of the core")
-
-    return {port: _branch(tech, port, table[port], where) for port in PORTS}
 
 
 def _branch(tech, port, branch, where):
@@ -411,11 +415,7 @@ def _branch(tech, port, branch, where):
 
 def extended(leads, table, tech, where="table"):
     """The core's leads with the pieces that the drawn LNA adds beyond the core's pins, in series."""
-    if not isinstance(table, dict):
-        raise WiringError(f"{where} is not a table")
-    unknown = sorted(set(table) - set(PORTS))
-    if unknown:
-        raise WiringError(f"{where}: {', '.join(unknown)} is not a branch of the core")
+    _branch_names(table, where)
     out = dict(leads)
     for port in table:
         more = _branch(tech, port, table[port], where)
